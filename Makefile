@@ -1,0 +1,47 @@
+CONFIG := signoff/hardfaultsense.toml
+SIGNOFF := signoff
+PYTHON := python3
+
+.PHONY: all rtl sim-typ test unit corners mc onset-rate ring-op clean
+
+all: rtl
+
+rtl: build/rtl/hfs_counter.vvp
+
+build/rtl/hfs_counter.vvp: rtl/hfs_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+sim-typ: rtl
+	$(SIGNOFF) sim $(CONFIG) domain --corner tt
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -v
+
+test: rtl unit
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	$(SIGNOFF) run $(CONFIG)
+
+corners: rtl
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		$(SIGNOFF) sim $(CONFIG) monitor --corner $$corner --out build/corners/$$corner || exit 1; \
+	done
+
+build/benches/onset_slow.sp: benches/onset.sp
+	mkdir -p build/benches
+	sed -e 's/^\.param rate=0.2 /.param rate=0.05 /' $< > $@
+	grep -q '^\.param rate=0.05 ' $@
+
+onset-rate: build/benches/onset_slow.sp
+	$(SIGNOFF) sim $(CONFIG) onset --corner tt --out build/onset_rate/fast
+	$(SIGNOFF) sim $(CONFIG) onset_slow --corner tt --out build/onset_rate/slow
+
+ring-op:
+	$(SIGNOFF) sim $(CONFIG) ring_from_op --corner tt
+
+mc: rtl
+	$(SIGNOFF) sim $(CONFIG) onset --corner ss_cold --samples 40 --out build/mc
+
+clean:
+	rm -rf build

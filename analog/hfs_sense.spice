@@ -1,0 +1,63 @@
+.subckt hfs_sense vdd vdda vss vdd_dom icopy iota pd pdb
+
+* header, ten units in parallel
+* 1.3 kohm at ss_hot for the whole header, 13 kohm a unit
+xmh0 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh1 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh2 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh3 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh4 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh5 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh6 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh7 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh8 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmh9 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+
+* sense unit
+xms sd vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+
+* ota tail and follower sinks, all from the iota diode
+xmtd iota iota vss vss sg13_lv_nmos w=11u l=11u ng=1
+xmt tail iota vss vss sg13_lv_nmos w=11u l=11u ng=1
+xmfs1 shift_dom iota vss vss sg13_lv_nmos w=11u l=11u ng=1
+xmfs2 shift_sd iota vss vss sg13_lv_nmos w=11u l=11u ng=1
+
+* input level shifters
+* without them the pair sits at the top rail and the pmos load and the cascode leave it
+* in triode, since the long nmos threshold is below the pmos one
+xmf1 vdda vdd_dom shift_dom vss sg13_lv_nmos w=14u l=14u ng=1
+xmf2 vdda sd shift_sd vss sg13_lv_nmos w=14u l=14u ng=1
+
+* ota input pair, 235 um2 a side
+xmi1 load shift_dom tail vss sg13_lv_nmos w=5.6u l=42u ng=1
+xmi2 gc shift_sd tail vss sg13_lv_nmos w=5.6u l=42u ng=1
+
+* ota load, weak inversion
+xml1 load load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
+xml2 gc load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
+
+* cascode
+* w/l 8 puts gc at the load voltage, where the ota has no systematic offset, near the
+* 2 uA copy of the onset
+xmc icopy gc sd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* loop compensation
+* sets the dominant pole at gc, well below the mirror and level-shifter poles
+xcc gc vdd cap_cmim w=26u l=26u
+
+* power-down
+xmpd gc pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xmtpd iota pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads
+cw_sd sd vss 3f
+cw_gc gc vss 4f
+cw_tail tail vss 3f
+cw_shift_dom shift_dom vss 3f
+cw_shift_sd shift_sd vss 3f
+cw_load load vss 4f
+cw_iota iota vss 4f
+cw_icopy icopy vss 1f
+cw_vdd_dom vdd_dom vss 11f
+
+.ends hfs_sense

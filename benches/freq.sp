@@ -1,0 +1,34 @@
+hardfaultsense ring frequency from 45 to 100 uA and at the copy clamp
+
+.include analog/hfs_analog.spice
+.option method=gear reltol=1e-4
+
+* supplies
+vvdd vdd 0 {vdd}
+vvdda vdda 0 {vdd}
+
+* enable and trim code 8
+venable enable_source 0 pwl(0 0 0.2u 0 0.3u {vdd})
+renable enable_source en 1k
+vtrim_high trim_high 0 {vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 trim_high trim3 1k
+
+* domain: from rest to 45 uA, 5 uA/us to 100 uA, then 250 uA at the clamp
+* 100 pF of decap keeps the header time constant near 0.1 us
+isense vdd_dom 0 pwl(0 0 1u 8u 1.5u 45u 12.5u 100u 13u 250u 14u 250u)
+cdomain vdd_dom 0 100p
+
+xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
+cclock ring_clk 0 5f
+
+.save v(ring_clk) v(vdda)
+.tran 0.2n 14u 0 1n
+
+.control
+run
+wrdata freq.txt v(ring_clk) v(vdda)
+.endc
+.end

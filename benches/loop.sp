@@ -1,0 +1,129 @@
+hardfaultsense sense loop gain, phase margin, copy error and ota headroom
+
+.include analog/hfs_analog.spice
+.option method=gear reltol=1e-4
+
+* supplies
+vvdd vdd 0 {vdd}
+vvdda vdda 0 {vdd}
+
+* enable and trim code 8
+* the dc value enables the monitor for the ac operating points
+venable enable_source 0 dc {vdd} pwl(0 0 0.2u 0 0.3u {vdd})
+renable enable_source en 1k
+vtrim_high trim_high 0 {vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 trim_high trim3 1k
+
+* domain: steps of 4, 10, 20, 50 and 100 uA for the transient
+* 100 pF of decap keeps the header time constant near 0.1 us, and the long first
+* step lets the loop settle where its bandwidth is lowest
+isense vdd_dom 0 pwl(0 0 1u 4u 6u 4u 6.1u 10u 8u 10u 8.1u 20u 10u 20u 10.1u 50u 12u 50u 12.1u 100u 14u 100u)
+iexcite vdd_dom 0 dc 0 ac 1
+cdomain vdd_dom 0 100p
+
+xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
+cclock ring_clk 0 5f
+
+.save v(vdd) v(vdd_dom) v(xdut.xsense.sd) i(vvdd)
++ @n.xdut.xsense.xmi1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmi1.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmi2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmi2.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xml1.nsg13_lv_pmos[vds] @n.xdut.xsense.xml1.nsg13_lv_pmos[vdss]
++ @n.xdut.xsense.xml2.nsg13_lv_pmos[vds] @n.xdut.xsense.xml2.nsg13_lv_pmos[vdss]
++ @n.xdut.xsense.xmt.nsg13_lv_nmos[vds] @n.xdut.xsense.xmt.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmf1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmf2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmc.nsg13_lv_pmos[vds] @n.xdut.xsense.xmc.nsg13_lv_pmos[vdss]
+
+.control
+* copy error and headroom at the end of each step
+tran 0.2n 14u 0 1n
+let vds_xmi1 = abs(@n.xdut.xsense.xmi1.nsg13_lv_nmos[vds])
+let vdss_xmi1 = abs(@n.xdut.xsense.xmi1.nsg13_lv_nmos[vdss])
+let vds_xmi2 = abs(@n.xdut.xsense.xmi2.nsg13_lv_nmos[vds])
+let vdss_xmi2 = abs(@n.xdut.xsense.xmi2.nsg13_lv_nmos[vdss])
+let vds_xml1 = abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vds])
+let vdss_xml1 = abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vdss])
+let vds_xml2 = abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vds])
+let vdss_xml2 = abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vdss])
+let vds_xmt = abs(@n.xdut.xsense.xmt.nsg13_lv_nmos[vds])
+let vdss_xmt = abs(@n.xdut.xsense.xmt.nsg13_lv_nmos[vdss])
+let vds_xmf1 = abs(@n.xdut.xsense.xmf1.nsg13_lv_nmos[vds])
+let vdss_xmf1 = abs(@n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss])
+let vds_xmf2 = abs(@n.xdut.xsense.xmf2.nsg13_lv_nmos[vds])
+let vdss_xmf2 = abs(@n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss])
+let vds_xmfs1 = abs(@n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds])
+let vdss_xmfs1 = abs(@n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss])
+let vds_xmfs2 = abs(@n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds])
+let vdss_xmfs2 = abs(@n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss])
+let vds_xmc = abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vds])
+let vdss_xmc = abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vdss])
+let copy_error_pct = 0
+let step_end = 5.9u
+foreach label 4 10 20 50 100
+  let sensed = $label * 1e-6
+  let window_end = step_end + 0.1u
+  meas tran supply_current avg i(vvdd) from=$&step_end to=$&window_end
+  let copy = -supply_current - sensed
+  let error_pct = (10 * copy / sensed - 1) * 100
+  echo "copy_error_{$label}u_pct = $&error_pct"
+  if abs(error_pct) > abs(copy_error_pct)
+    let copy_error_pct = error_pct
+  end
+  let worst_margin_mv = 1000
+  foreach device xmi1 xmi2 xml1 xml2 xmt xmf1 xmf2 xmfs1 xmfs2 xmc
+    meas tran drain avg vds_$device from=$&step_end to=$&window_end
+    meas tran saturation avg vdss_$device from=$&step_end to=$&window_end
+    let margin_mv = (drain - saturation) * 1000
+    if margin_mv < worst_margin_mv
+      let worst_margin_mv = margin_mv
+    end
+  end
+  echo "ota_margin_{$label}u_mv = $&worst_margin_mv"
+  if step_end < 6u
+    let step_end = 7.9u
+  else
+    let step_end = step_end + 2u
+  end
+end
+let copy_error_pct = abs(copy_error_pct)
+echo "copy_error_pct = $&copy_error_pct"
+
+* loop gain from the ac response, at 4, 50 and 100 uA
+set worst_margin = 180
+foreach label 4 50 100
+  alter iexcite dc = {$label}u
+  ac dec 20 10 1g
+  let loop_gain = v(xdut.xsense.sd) / (v(vdd_dom) - v(xdut.xsense.sd))
+  let gain_db = db(loop_gain)
+  let phase = cph(loop_gain) * 180 / pi
+  let dc_gain_db = gain_db[0]
+  echo "dc_loop_gain_{$label}u_db = $&dc_gain_db"
+  let points = length(gain_db)
+  let k = 0
+  let crossing = -1
+  while k < points - 1
+    if (gain_db[k] >= 0) & (gain_db[k + 1] < 0) & (crossing < 0)
+      let crossing = k
+    end
+    let k = k + 1
+  end
+  if crossing >= 0
+    let margin = 180 + phase[crossing]
+    let unity_mhz = real(frequency[crossing]) / 1e6
+    echo "phase_margin_{$label}u_deg = $&margin"
+    echo "unity_gain_{$label}u_mhz = $&unity_mhz"
+    if margin < $worst_margin
+      set worst_margin = "$&margin"
+    end
+  else
+    echo "note: the loop gain stays below 0 dB at {$label} uA"
+  end
+end
+echo "phase_margin_deg = $worst_margin"
+.endc
+.end

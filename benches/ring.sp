@@ -1,0 +1,48 @@
+hardfaultsense ring threshold at 8 and 45 uA
+
+.include analog/hfs_analog.spice
+.option method=gear reltol=1e-4
+
+* supplies
+vvdd vdd 0 {vdd}
+vvdda vdda 0 {vdd}
+
+* enable and trim code 8, through the controller's output impedance
+venable enable_source 0 pwl(0 0 0.2u 0 0.3u {vdd})
+renable enable_source en 1k
+vtrim_high trim_high 0 {vdd}
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
+rtrim3 trim_high trim3 1k
+
+* domain: from rest below the onset, 8 uA, then 45 uA, then 100 uA
+* 100 pF of decap keeps the header time constant near 0.1 us
+isense vdd_dom 0 pwl(0 0 1u 8u 3.5u 8u 4u 45u 6.5u 45u 7u 100u 8u 100u)
+cdomain vdd_dom 0 100p
+
+xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
+
+* counter clock pin
+cclock ring_clk 0 5f
+
+.save v(ring_clk) v(vdda) v(xdut.xring.mid) v(xdut.xring.starve) v(xdut.icopy)
+.tran 0.2n 8u 0 1n
+
+.control
+run
+wrdata ring.txt v(ring_clk) v(vdda)
+
+* copy-chain headroom at 100 uA
+meas tran mirror_vds avg v(xdut.xring.mid) from=7.5u to=8u
+let starve_vsg = v(vdda) - v(xdut.xring.starve)
+meas tran starve_vsg_average avg starve_vsg from=7.5u to=8u
+meas tran copy_diode_vgs avg v(xdut.icopy) from=7.5u to=8u
+let mirror_vds_mv = mirror_vds * 1000
+let starve_vsg_mv = starve_vsg_average * 1000
+let copy_diode_vgs_mv = copy_diode_vgs * 1000
+echo "mirror_vds_mv = $&mirror_vds_mv"
+echo "starve_vsg_mv = $&starve_vsg_mv"
+echo "copy_diode_vgs_mv = $&copy_diode_vgs_mv"
+.endc
+.end

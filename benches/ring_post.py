@@ -1,0 +1,28 @@
+"""Full-swing ring cycles at the squarer output in the two windows of the ring bench."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import hfs_wave
+
+WINDOWS = {"cycles_8u": (1.5e-6, 3.5e-6), "cycles_45u": (4.5e-6, 6.5e-6)}
+
+
+def measure(path):
+    time, (clock, supply) = hfs_wave.read_wrdata(path, 2)
+    level = supply[-1]
+    if level <= 0.5:
+        raise hfs_wave.WaveformError(f"{path}: supply at {level} V")
+    return {
+        name: hfs_wave.full_cycles(time, clock, 0.1 * level, 0.9 * level, start, stop)
+        for name, (start, stop) in WINDOWS.items()
+    }
+
+
+def main():
+    hfs_wave.run_post("ring.txt", measure, "{}")
+
+
+if __name__ == "__main__":
+    main()
