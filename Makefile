@@ -28,14 +28,8 @@ corners: rtl
 		$(SIGNOFF) sim $(CONFIG) monitor --corner $$corner --out build/corners/$$corner || exit 1; \
 	done
 
-build/benches/onset_slow.sp: benches/onset.sp
-	mkdir -p build/benches
-	sed -e 's/^\.param rate=0.2 /.param rate=0.05 /' $< > $@
-	grep -q '^\.param rate=0.05 ' $@
-
-onset-rate: build/benches/onset_slow.sp
-	$(SIGNOFF) sim $(CONFIG) onset --corner tt --out build/onset_rate/fast
-	$(SIGNOFF) sim $(CONFIG) onset_slow --corner tt --out build/onset_rate/slow
+onset-rate:
+	$(SIGNOFF) sim $(CONFIG) onset --corner tt --samples 0 --at rate=0.2,0.05 --out build/onset_rate
 
 ring-op:
 	$(SIGNOFF) sim $(CONFIG) ring_from_op --corner tt
