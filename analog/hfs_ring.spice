@@ -29,8 +29,28 @@ xmst3 iref trim3 leg3 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmbs iref pdb bleed vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * power-down clamps
+* the bleeder line goes to vss, not vdda: 370 um2 of bleeder gate at full bias
+* tunnels about 150 nA, so the stage nodes get their own small pull-downs
 xmpcpd starve pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-xmbpd bleed pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xmbpd bleed pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmnpd1 out1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmnpd2 out2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmnpd3 out3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmnpd4 out4 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmnpd5 tap pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* ring release
+* The sense loop starts with gc at vdda and overshoots to a copy of about 4 uA at
+* ff_hot with 3 uA sensed. hold is charged to vdda in power-down and discharged by
+* a tenth of iclp into 0.6 pF, which keeps the starve line off for 1.9 to 3.0 us
+* after en, inside the counter's hold-off. The weak precharge takes under 1 us, so a
+* glitch of tens of ns on en does not re-arm the hold and silence the ring.
+xmhpre hold pdb vdda vdda sg13_lv_pmos w=0.15u l=2u ng=1
+xmhsink hold iclp vss vss sg13_lv_nmos w=0.15u l=60u ng=1
+xchold hold vss cap_cmim w=20u l=20u
+xmrp release hold vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1
+xmrn release hold vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xmrel starve release vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 
 * stage 1
 xmps1 rail1 starve vdda vdda sg13_lv_pmos w=17u l=2.1u ng=2
@@ -79,5 +99,7 @@ cw_out2 out2 vss 5f
 cw_out3 out3 vss 5f
 cw_out4 out4 vss 5f
 cw_tap tap vss 5f
+cw_hold hold vss 2f
+cw_release release vss 2f
 
 .ends hfs_ring

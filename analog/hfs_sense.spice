@@ -17,16 +17,27 @@ xmh9 vdd_dom vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
 xms sd vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
 
 * ota tail and follower sinks, all from the iota diode
-xmtd iota iota vss vss sg13_lv_nmos w=11u l=11u ng=1
-xmt tail iota vss vss sg13_lv_nmos w=11u l=11u ng=1
-xmfs1 shift_dom iota vss vss sg13_lv_nmos w=11u l=11u ng=1
-xmfs2 shift_sd iota vss vss sg13_lv_nmos w=11u l=11u ng=1
+* w/l 3 keeps the tail 50 mV inside saturation at ss_hot and 100 uA
+xmtd iota iota foot_diode vss sg13_lv_nmos w=33u l=11u ng=1
+xmt tail iota foot_tail vss sg13_lv_nmos w=33u l=11u ng=1
+xmfs1 shift_dom iota foot_dom vss sg13_lv_nmos w=33u l=11u ng=1
+xmfs2 shift_sd iota foot_sd vss sg13_lv_nmos w=33u l=11u ng=1
+
+* footers, open in power-down
+* The bypass holds the follower gates at vdd there, and a sink at zero Vgs leaks
+* about 50 nA at ff_hot. The diode gets one too, so all four see the same drop.
+xmfd foot_diode pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmft foot_tail pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmfdom foot_dom pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmfsd foot_sd pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * input level shifters
 * without them the pair sits at the top rail and the pmos load and the cascode leave it
 * in triode, since the long nmos threshold is below the pmos one
-xmf1 vdda vdd_dom shift_dom vss sg13_lv_nmos w=14u l=14u ng=1
-xmf2 vdda sd shift_sd vss sg13_lv_nmos w=14u l=14u ng=1
+* w/l 0.6 splits the headroom between the pair's output device and the tail at
+* ss_hot and 100 uA
+xmf1 vdda vdd_dom shift_dom vss sg13_lv_nmos w=11u l=18u ng=1
+xmf2 vdda sd shift_sd vss sg13_lv_nmos w=11u l=18u ng=1
 
 * ota input pair, 235 um2 a side
 xmi1 load shift_dom tail vss sg13_lv_nmos w=5.6u l=42u ng=1
@@ -37,9 +48,9 @@ xml1 load load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
 xml2 gc load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
 
 * cascode
-* w/l 8 puts gc at the load voltage, where the ota has no systematic offset, near the
-* 2 uA copy of the onset
-xmc icopy gc sd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* w/l 24 keeps gc high enough for the pair's output device at 100 uA, and low
+* enough for the load at 4 uA and ff_hot
+xmc icopy gc sd vdd sg13_lv_pmos w=12u l=0.5u ng=1
 
 * loop compensation
 * sets the dominant pole at gc, well below the mirror and level-shifter poles
@@ -55,6 +66,10 @@ cw_gc gc vss 4f
 cw_tail tail vss 3f
 cw_shift_dom shift_dom vss 3f
 cw_shift_sd shift_sd vss 3f
+cw_foot_diode foot_diode vss 1f
+cw_foot_tail foot_tail vss 1f
+cw_foot_dom foot_dom vss 1f
+cw_foot_sd foot_sd vss 1f
 cw_load load vss 4f
 cw_iota iota vss 4f
 cw_icopy icopy vss 1f

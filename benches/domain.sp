@@ -48,22 +48,21 @@ let middle = supply_level / 2
 * clean domain: every published window up to en falling
 meas tran first_valid when v(valid)=$&middle rise=1
 meas tran clean_flag_high max v(flag) from=$&first_valid to=9.5u
-let flag_clean = clean_flag_high > middle
+let flag_clean = clean_flag_high gt middle
 echo "flag_clean = $&flag_clean"
 
 * faulty domain: the first published window after en rises again
 meas tran valid_again when v(valid)=$&middle rise=1 from=10.5u
 let sample = valid_again + 0.1u
 meas tran fault_flag_level find v(flag) at=$&sample
-let flag_fault = fault_flag_level > middle
+let flag_fault = fault_flag_level gt middle
 echo "flag_fault = $&flag_fault"
 
+* a let in the control language takes > as output redirection, hence gt
+let clean_time = 9.3u
+let fault_time = sample
 foreach case clean fault
-  if "$case" eq "clean"
-    let at_time = 9.3u
-  else
-    let at_time = sample
-  end
+  let at_time = {$case}_time
   let count = 0
   let weight = 1
   foreach bit count0 count1 count2 count3 count4 count5 count6 count7

@@ -6,12 +6,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hfs_wave
 
-# the ramp of the deck: 45 uA at 1.5 us, 5 uA/us to 100 uA at 12.5 us
-RAMP_START_S = 1.5e-6
+# the ramp of the deck: 45 uA at 4.5 us, 5 uA/us to 100 uA at 15.5 us
+RAMP_START_S = 4.5e-6
 RAMP_START_UA = 45.0
 RAMP_RATE_UA_PER_S = 5e6
 BIN_UA = 5.0
-CLAMP_WINDOW_S = (13.3e-6, 14e-6)
+CLAMP_WINDOW_S = (16.3e-6, 17e-6)
 
 
 def time_at(current_ua):

@@ -33,8 +33,11 @@ acounter [clk_ref_digital rst_n_digital en_digital ring_clk_digital
 + [count7_digital count6_digital count5_digital count4_digital
 + count3_digital count2_digital count1_digital count0_digital
 + flag_digital valid_digital] counter_image
+* The output delay equals the benches' 1 ns step limit. A shorter one makes d_cosim
+* cut SPICE steps back to the logic's output time, and Icarus, which can't step
+* back, then reports a time reversal.
 .model counter_image d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/hfs_counter.vvp"] delay=10p
++ sim_args=["$ROOT/build/rtl/hfs_counter.vvp"] delay=1n
 
 * output bridges
 aoutputs [count0_digital count1_digital count2_digital count3_digital

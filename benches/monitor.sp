@@ -77,7 +77,7 @@ echo "count = $&count"
 meas tran valid_again when v(valid)=$&middle rise=1 from=16.5u
 let sample = valid_again + 0.1u
 meas tran flag_again find v(flag) at=$&sample
-let flag_at_enable = flag_again > middle
+let flag_at_enable = flag_again gt middle
 let enable_to_flag_us = (valid_again - 16.5u) * 1e6
 echo "flag_at_enable = $&flag_at_enable"
 echo "enable_to_valid_us = $&enable_to_flag_us"

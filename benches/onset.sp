@@ -36,11 +36,10 @@ let low = 0.1 * supply_level
 let stop_time = ramp_end
 
 * stop at rise, fall and rise of ring_clk
-* The step limit is 10 ns, not 1 ns. The ring leaves its rest state through the
-* asymmetric load of its last node, and at tt the onset moved by 0.01 uA between
-* the two limits while the run took a sixth of the time.
+* The step limit is 1 ns, as in the other ring benches. With 10 ns one ff_hot
+* sample read 2.3 uA late, and limits of 2 to 4 ns were off by up to 1.9 uA.
 stop when v(ring_clk) > $&high
-tran 0.2n $&stop_time 0 10n
+tran 0.2n $&stop_time 0 1n
 delete all
 stop when v(ring_clk) < $&low
 resume

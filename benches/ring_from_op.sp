@@ -26,11 +26,11 @@ let middle = supply_level / 2
 foreach limit 10n 1n
   tran 0.2n 3u 0 $limit
   linearize v(ring_clk)
-  let high = v(ring_clk) > middle
+  let high = v(ring_clk) gt middle
   let points = length(high)
   let later = high[1, points - 1]
   let earlier = high[0, points - 2]
-  let rises = mean((later - earlier) > 0) * (points - 1)
+  let rises = mean((later - earlier) gt 0) * (points - 1)
   echo "cycles_step_{$limit} = $&rises"
 end
 .endc

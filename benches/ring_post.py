@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hfs_wave
 
-WINDOWS = {"cycles_8u": (1.5e-6, 3.5e-6), "cycles_45u": (4.5e-6, 6.5e-6)}
+WINDOWS = {"cycles_8u": (3.5e-6, 5.5e-6), "cycles_45u": (6.5e-6, 8.5e-6)}
 
 
 def measure(path):

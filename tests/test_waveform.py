@@ -130,7 +130,9 @@ def run_post(script, folder):
 class RingPostTests(unittest.TestCase):
     def test_static_then_running(self):
         # static through the 8 uA window, 10 MHz through the 45 uA window
-        time, values = clock(10e6, 4e-6, 7e-6, step=0.5e-9)
+        start = ring_post.WINDOWS["cycles_8u"][1] + 0.5e-6
+        stop = ring_post.WINDOWS["cycles_45u"][1] + 0.5e-6
+        time, values = clock(10e6, start, stop, step=0.5e-9)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "ring.txt")
             write_wrdata(path, time, values, [SUPPLY] * len(time))
@@ -139,7 +141,7 @@ class RingPostTests(unittest.TestCase):
         self.assertEqual(figures["cycles_45u"], 20)
 
     def test_dead_supply_fails(self):
-        time, values = clock(10e6, 4e-6, 7e-6, step=1e-9)
+        time, values = clock(10e6, 6e-6, 9e-6, step=1e-9)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "ring.txt")
             write_wrdata(path, time, values, [0.0] * len(time))
@@ -154,7 +156,7 @@ class FreqPostTests(unittest.TestCase):
         values = []
         phase = 0.0
         t = 0.0
-        while t < 14e-6:
+        while t < freq_post.CLAMP_WINDOW_S[1]:
             if t < freq_post.RAMP_START_S:
                 frequency = 0.0
             elif t < freq_post.time_at(100.0):
