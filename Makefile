@@ -35,7 +35,7 @@ ring-op:
 	$(SIGNOFF) sim $(CONFIG) ring_from_op --corner tt
 
 mc: rtl
-	$(SIGNOFF) sim $(CONFIG) onset --corner ss_cold --samples 40 --out build/mc
+	$(SIGNOFF) sim $(CONFIG) onset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 40 --out build/mc
 
 clean:
 	rm -rf build

@@ -33,7 +33,7 @@ Findings on the plan
      - medium
      - Reference pair units of 48 um2, mirror units of 36 um2, the reference in the sigma budget.
      - onset at ss_cold over 40 samples (onset_sigma), with mismatch on every block.
-     - Onset sigma 1.15 uA at ss_cold over 40 samples, against 2 uA. The 1 uA stretch goal is missed (onset run with 40 samples at each corner). The run with mismatch on hfs_bias alone has not been made, and stands on the pending list.
+     - Onset sigma 1.17 uA at ss_cold over 40 samples, against 2 uA (CI). The 1 uA stretch goal is missed. The run with mismatch on hfs_bias alone has not been made, and stands on the pending list.
    * - 4
      - Copy mirror headroom in the ring at ss_cold and 100 uA.
      - medium
@@ -45,13 +45,13 @@ Findings on the plan
      - medium
      - Fast ramp to 8 uA, then 0.2 uA/us, stated in the onset bench.
      - make onset-rate (onset bench at tt at 0.2 and 0.05 uA/us).
-     - 16.76 uA at 0.2 uA/us and 16.29 uA at 0.05 uA/us, a difference of 0.47 uA (onset runs at tt). An earlier revision read 0.54 uA. The comparison against the model waits for the model, which is on the pending list.
+     - 16.74 uA at 0.2 uA/us and 16.33 uA at 0.05 uA/us, a difference of 0.41 uA (make onset-rate at tt). An earlier revision read 0.54 uA. The comparison against the model waits for the model, which is on the pending list.
    * - 6
      - Ring count never cleared when the ring stops, so a stopped ring republishes its last count.
      - high
      - The reference domain clears the ring counter asynchronously after each read, with the release synchronized to ring_clk, and en holds it cleared.
      - logic testbench (ring_clk stopping in mid-window, at 1 MHz and at the clamp, en falling in mid-window).
-     - Not run yet: the logic testbench is not built, and stands on the pending list. The domain bench reads count 0 on the clean domain after a faulty phase (domain run at tt).
+     - Not run yet: the logic testbench is not built, and stands on the pending list. No analog bench stops the ring in mid-window.
    * - 7
      - Ring frozen at its balanced state when a run starts from an operating point above the onset with a long time step.
      - medium
@@ -71,11 +71,11 @@ Findings on the plan
      - current bench: vdda current with en low at trim 0 and 15, every corner (powerdown_current row of the project's own, at most 100 nA).
      - 7.1 nA (tt), 2.7 nA (ss_cold), 6.5 nA (ss_hot), 2.8 nA (ff_cold) and 60.1 nA (ff_hot), the same at trim 0 and 15 within 0.1% (current corner runs). See also 15.
    * - 10
-     - Onset floor at ff_cold not budgeted; 1 mV of OTA offset is 2 uA of onset there.
+     - Onset floor at ff_cold not budgeted, where 1 mV of OTA offset is 2 uA of onset.
      - medium
      - OTA input units of 235 um2 and load units of 108 um2, a temperature-flat reference.
-     - onset at ff_cold over 40 samples (onset_3sigma).
-     - Onset at ff_cold over 40 samples: sigma 1.48 uA, mean minus 3 sigma 16.9 uA, mean plus 3 sigma 25.8 uA. The lowest mean minus 3 sigma of the five corners is 11.7 uA, at ss_hot (onset run with 40 samples at each corner).
+     - onset at ff_cold over 40 samples (make mc, and onset_3sigma at tt in CI).
+     - Onset at ff_cold over 40 samples: sigma 1.57 uA, mean minus 3 sigma 16.7 uA, mean plus 3 sigma 26.1 uA. The lowest mean minus 3 sigma of the five corners is 11.6 uA, at ss_hot (make mc). CI takes these samples at tt only, as the locked row is written, and the other corners stand on the pending list.
    * - 11
      - OTA output cannot reach the cascode gate with a weak-inversion pair, so the OTA gain falls to about 8.
      - high
@@ -141,7 +141,7 @@ Five changes against the plan were reviewed in the same way, by separate reviews
      - medium
      - Tail, diode and sinks at W/L 3 (33 um by 11 um), followers at W/L 0.6, cascode at W/L 24.
      - loop bench at every corner.
-     - Tail 54 mV and output-side input device 40 mV inside saturation at ss_hot and 100 uA. The input device misses the 50 mV target by 10 mV (loop corner run at ss_hot, and the second review's own run).
+     - Output-side input device 40 mV inside saturation at ss_hot and 100 uA (loop corner run), tail 53.7 mV (the second review's run). The input device misses the 50 mV target by 10 mV.
    * - 17
      - Loop phase margin of 56.7 degrees at ff_cold and 100 uA, short of the 60 degree design target.
      - low
@@ -170,4 +170,60 @@ Five changes against the plan were reviewed in the same way, by separate reviews
 CI time
 -------
 
-CI_TIME
+The full ``signoff run`` of .ci/run on a clean clone at commit d5178d7 took 37.5 minutes of wall time and 241.6 CPU minutes on 8 cores, against the aim of 30 minutes and the plan's budget of about 160 CPU minutes. Each run is one ngspice thread, so a run's wall time is its CPU time. The times below are taken from the run folders of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes
+     - Longest run (s)
+     - Budget of the plan (CPU minutes)
+   * - onset
+     - 80
+     - 95.2
+     - 94
+     - 32, for 240 runs of 8 s
+   * - hardshort
+     - 5
+     - 50.5
+     - 924
+     - 10
+   * - freq
+     - 5
+     - 34.5
+     - 516
+     - 20
+   * - monitor
+     - 5
+     - 23.0
+     - 358
+     - 20
+   * - current
+     - 5
+     - 17.4
+     - 252
+     - 10, with ring, header, loop and startup
+   * - loop
+     - 5
+     - 9.8
+     - 145
+     - (in the 10 above)
+   * - ring
+     - 5
+     - 6.7
+     - 95
+     - (in the 10 above)
+   * - domain
+     - 1
+     - 6.2
+     - 374
+     - 8
+   * - header, startup, bypass
+     - 11
+     - 0.2
+     - 8
+     - (in the 10 above)
+
+The budget is missed for two reasons. The onset bench runs with a 1 ns step limit (see the design notes), at about 71 s a run instead of 8 s. The hard-short bench runs the ring at its clamped frequency, up to 159 MHz, for most of its 14.8 us. On the other hand, the locked onset rows take their samples at tt and ss_cold only (80 runs), so the 200 runs of onset at every corner, which the specification asks for, are a make target (make mc) and not part of CI. The model, flow, layout and fault reruns are not built yet and add nothing here.

@@ -53,9 +53,9 @@ vdd and vdda are separate pins so that the sensed copy, which flows from vdd thr
 | hfs_analog | analog/hfs_analog.spice | top netlist of the five blocks, included by the testbenches |
 | hfs_counter | rtl/hfs_counter.sv | window counter: 16-cycle gate, 3-cycle gap, Gray ring counter with asynchronous clear, en synchronizer, 32-cycle hold-off, saturation at 255 |
 
-In normal operation en is low. The bypass carries the domain, every analog block is powered down with its nodes at a rail, and flag and valid are low. When en rises, the bypass opens, the reference starts, and for 32 reference cycles no count is published. Windows then run back to back, and a new count and flag appear every 1.9 us. The onset at trim code 8 is ten times the bleeder current of 2 uA. Each trim step moves the bleeder-diode width by 0.15 um, under 4% of the onset.
+In normal operation en is low. The bypass carries the domain, every analog block is powered down with its nodes at a rail, and flag and valid are low. When en rises, the bypass opens and the reference starts. The ring is held static for 1.9 to 3.0 us while the sense loop settles, and for 32 reference cycles no count is published. Windows then run back to back, and a new count and flag appear every 1.9 us. The onset at trim code 8 is ten times the bleeder current of 2 uA. Each trim step moves the bleeder-diode width by 0.15 um, under 4% of the onset.
 
-A hard short in the domain drives the header to its full current. The OTA saturates, the clamp in hfs_ring limits the copy at 15 to 20 uA, and the ring runs at its highest frequency, so the flag is raised with a count no lower than at 100 uA.
+A hard short in the domain drives the header to its full current. The OTA saturates, the clamp in hfs_ring limits the copy near nine times iclp, and the ring runs at its highest frequency, so the flag is raised with a count no lower than at 100 uA.
 
 ### Conditions of use
 
@@ -63,7 +63,7 @@ A hard short in the domain drives the header to its full current. The OTA satura
 |---|---|
 | vdd_dom capacitance | 1 nF at most, so that the header settles within the hold-off when en rises onto a present fault |
 | domain current through the bypass, en low | 2 mA at most, with at most 30 mV of drop at every corner |
-| domain current in test, en high | up to 100 uA measured; a hard short is flagged |
+| domain current in test, en high | up to 100 uA measured, and a hard short is flagged |
 | threshold | 4 |
 
 ### Schematic conventions
@@ -72,18 +72,53 @@ Every MOS is a kit subcircuit with its W, L and ng. Its junction areas and perim
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the full `signoff run` of .ci/run on a clean clone at commit d5178d7, on the schematic with estimated wire loads and junction areas, at the five corners of the table further down. No figure comes from an extracted layout or from a model yet.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Ring static with 8 uA sensed (cycles in 2 us) | at most 0 | 0 | every corner |
+| Ring oscillating with 45 uA sensed (cycles in 2 us) | at least 4 | 40 | ff_hot |
+| Onset sigma, 40 mismatch samples | at most 2 uA | 1.17 uA | ss_cold |
+| Onset mean -3 sigma and +3 sigma, 40 samples | 8 to 40 uA | 13.41 to 19.79 uA | tt |
+| Ring frequency at 50 uA | at least 10 MHz | 21.5 MHz | ff_hot |
+| Frequency monotonic from 45 to 100 uA | 1 | 1 | every corner |
+| Header drop at 100 uA | at most 150 mV | 122.0 mV | ss_hot |
+| Flag latency after a 4 to 50 uA step | at most 5 us | 2.35 us | ss_hot |
+| Windows flagged at 4 uA | 0 | 0 | every corner |
+| Flag, bench domain with its stuck-on NMOS | 1 | 1 | tt |
+| Flag, bench domain without a fault | 0 | 0 | tt |
+| Own analog current at 50 uA sensed | at most 60 uA | 39.8 uA | tt |
+| Sense loop phase margin, 4 to 100 uA | at least 45 deg | 53.4 deg | ff_cold |
+| Reference start-up after a 1 us ramp | at most 2 us | 0.98 us | ss_cold |
+| Flag under a 100 Ohm hard short (own row) | 1 | 1 | every corner |
+| Count under the short less the count at 100 uA (own row) | at least 0 | 54 | ss_hot |
+| Copy error, 4 to 100 uA (own row) | at most 2% | 137.4% | ff_hot, 4 uA (unmet, pending) |
+| Bypass drop at 2 mA, en low (own row) | at most 30 mV | 25.9 mV | ss_hot |
+| Flag when en rises onto a 50 uA fault behind 1 nF (own row) | 1 | 1 | every corner |
+| Analog current with en low, trim 0 and 15 (own row) | at most 100 nA | 60.1 nA | ff_hot |
+
+The onset rows take their 40 samples at tt (and the sigma at ss_cold), as the locked rows are written. make mc runs the same 40 samples at every corner, outside CI. There mean minus and plus 3 sigma span 11.61 to 16.48 uA at ss_hot, 15.18 to 22.22 uA at ss_cold, 16.68 to 26.11 uA at ff_cold and 11.99 to 22.47 uA at ff_hot, and the sigma is at most 1.75 uA (ff_hot). The model, logic and flow rows are not built yet, and the copy error is out of reach with this OTA. All of them are on the pending list.
+
+| Corner | Process | vdd | Temperature | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typ |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+At tt the monitor counts 17 ring cycles a window at 50 uA and 96 at 100 uA, and the ring runs at 24.6 MHz at 50 uA and 59.0 MHz at 100 uA (monitor, hardshort and freq benches, single runs at tt outside CI).
 
 ## Verification
 
-The project's sign-off is `signoff`, a tool that the project needs and does not contain. `signoff run signoff/hardfaultsense.toml` runs every testbench of the configuration at the five corners, with 40 fixed-seed mismatch samples for the onset rows, and holds each figure to the specification's limits, which are copied unchanged into signoff/hardfaultsense.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
+The project's sign-off is `signoff`, a tool that the project needs and does not contain. `signoff run signoff/hardfaultsense.toml` runs every testbench of the configuration at the five corners, with 40 fixed-seed mismatch samples for the onset rows at tt and ss_cold, and holds each figure to the specification's limits, which are copied unchanged into signoff/hardfaultsense.limits.toml. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part of the specification that is not built yet.
 
 | Command | What it does |
 |---|---|
 | make sim-typ | the whole monitor with the counter, at 1.2 V and 27 C, on the bench domain of standard cells with and without a stuck-on NMOS, printing flag and count |
 | make test | the unit tests of the measurement scripts, then `signoff run` (what CI runs) |
 | make corners | the monitor testbench at the five corners |
-| make mc | the onset at ss_cold over 40 mismatch samples |
+| make mc | the onset at the five corners over 40 mismatch samples each |
 | make onset-rate | the onset at tt at 0.2 and 0.05 uA/us |
 | make ring-op | the ring started from an operating point at 45 uA, with a 10 ns and a 1 ns step limit |
 

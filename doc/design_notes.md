@@ -18,7 +18,7 @@ With the followers at W/L 1/4, the loop bench put the OTA tail 37 mV out of satu
 
 ## Follower sinks in power-down
 
-With the level shifters in place, the bypass holds the follower gates at vdd in power-down, and each follower feeds its sink, which leaks at zero Vgs. The current bench read 196 nA from vdda at ff_hot with the 11 um sinks and 890 nA with the 33 um ones. NMOS footers on pdb now sit under the iota diode, the tail and both sinks, and the bench reads 53 nA at ff_hot. The footers cost the tail about 2 mV of headroom, and the diode has one too, so the mirror ratio is kept.
+With the level shifters in place, the bypass holds the follower gates at vdd in power-down, and each follower feeds its sink, which leaks at zero Vgs. The current bench read 196 nA from vdda at ff_hot with the 11 um sinks and 890 nA with the 33 um ones. NMOS footers on pdb now sit under the iota diode, the tail and both sinks, and CI reads 60.1 nA at ff_hot. The footers cost the tail about 2 mV of headroom, and the diode has one too, so the mirror ratio is kept.
 
 ## Ring running at start-up
 
@@ -34,7 +34,7 @@ The first cut pulled the bleeder gate line to vdda in power-down, so that each b
 
 ## Onset bench step limit
 
-The onset bench first ran with a 10 ns step limit, since at tt it read 18.864 uA at 10 ns and 18.875 uA at 1 ns, for 15 s and 98 s of CPU, and CI runs the bench 200 times. Near the onset the ring grows out of a balanced state, and a long step damps that growth. Over the mismatch samples of the final circuit, one ff_hot sample read 20.64 uA at 10 ns and 18.31 uA at 1 ns, and one ff_cold sample read 25.77 uA at 2 ns and 23.89 uA at 1 ns (onset runs of single samples, outside CI). The bench now uses 1 ns like the other ring benches, and the onset rows take about four times the CPU.
+The onset bench first ran with a 10 ns step limit, since at tt it read 18.864 uA at 10 ns and 18.875 uA at 1 ns, for 15 s and 98 s of CPU, and the onset rows run the bench 80 times in CI. Near the onset the ring grows out of a balanced state, and a long step damps that growth. Over the mismatch samples of the final circuit, one ff_hot sample read 20.64 uA at 10 ns and 18.31 uA at 1 ns, and one ff_cold sample read 25.77 uA at 2 ns and 23.89 uA at 1 ns (onset runs of single samples, outside CI). The bench now uses 1 ns like the other ring benches, at a median of 71 s a run in CI.
 
 ## Reference temperature coefficient
 
@@ -46,7 +46,7 @@ Onset trim is a binary set of bleeder-diode legs. The onset scales as one over t
 
 ## Count of a slow ring
 
-The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so a window starts counting up to two ring periods late and the count reads up to two low. The flag threshold of 4 is far below the count at 50 uA sensed (14 at tt in the monitor bench), so the counter is left as the architecture gives it.
+The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so a window starts counting up to two ring periods late and the count reads up to two low. The flag threshold of 4 is far below the count at 50 uA sensed (17 at tt in the monitor bench), so the counter is left as the architecture gives it.
 
 ## Time reversal in the counter co-simulation
 
@@ -62,7 +62,7 @@ A `let` line takes `>` as output redirection, so `let flag = level > middle` wro
 
 ## Onset ramp overshoot
 
-With the ramp at 0.2 uA/us, the onset bench read 17.89 uA at tt, and 17.35 uA at 0.05 uA/us (make onset-rate). The difference of 0.54 uA was just above the 0.5 uA that the architecture allows the ramp. After the OTA and ring changes of this revision the two read 16.76 and 16.29 uA, a difference of 0.47 uA (onset runs at tt), so the bench keeps 0.2 uA/us.
+With the ramp at 0.2 uA/us, the onset bench read 17.89 uA at tt, and 17.35 uA at 0.05 uA/us (make onset-rate). The difference of 0.54 uA was just above the 0.5 uA that the architecture allows the ramp. After the OTA and ring changes of this revision, and with the 1 ns step limit, the two read 16.74 and 16.33 uA, a difference of 0.41 uA (make onset-rate at tt), so the bench keeps 0.2 uA/us.
 
 ## Ring frozen at its balanced state
 
