@@ -24,9 +24,7 @@ test: rtl unit
 	$(SIGNOFF) run $(CONFIG)
 
 corners: rtl
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-		$(SIGNOFF) sim $(CONFIG) monitor --corner $$corner --out build/corners/$$corner || exit 1; \
-	done
+	$(SIGNOFF) sim $(CONFIG) monitor --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/corners
 
 onset-rate:
 	$(SIGNOFF) sim $(CONFIG) onset --corner tt --samples 0 --at rate=0.2,0.05 --out build/onset_rate
@@ -34,7 +32,7 @@ onset-rate:
 ring-op:
 	$(SIGNOFF) sim $(CONFIG) ring_from_op --corner tt
 
-mc: rtl
+mc:
 	$(SIGNOFF) sim $(CONFIG) onset --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 40 --out build/mc
 
 clean:

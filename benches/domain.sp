@@ -45,6 +45,11 @@ xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 cou
 run
 let middle = supply_level / 2
 
+* a let in the control language takes > as output redirection, hence gt
+let code = (v(count0) gt middle) + 2 * (v(count1) gt middle) + 4 * (v(count2) gt middle)
++ + 8 * (v(count3) gt middle) + 16 * (v(count4) gt middle) + 32 * (v(count5) gt middle)
++ + 64 * (v(count6) gt middle) + 128 * (v(count7) gt middle)
+
 * clean domain: every published window up to en falling
 meas tran first_valid when v(valid)=$&middle rise=1
 meas tran clean_flag_high max v(flag) from=$&first_valid to=9.5u
@@ -58,20 +63,11 @@ meas tran fault_flag_level find v(flag) at=$&sample
 let flag_fault = fault_flag_level gt middle
 echo "flag_fault = $&flag_fault"
 
-* a let in the control language takes > as output redirection, hence gt
 let clean_time = 9.3u
 let fault_time = sample
 foreach case clean fault
   let at_time = {$case}_time
-  let count = 0
-  let weight = 1
-  foreach bit count0 count1 count2 count3 count4 count5 count6 count7
-    meas tran level find v($bit) at=$&at_time
-    if level > middle
-      let count = count + weight
-    end
-    let weight = weight * 2
-  end
+  meas tran count find code at=$&at_time
   echo "count_{$case} = $&count"
 end
 .endc

@@ -45,6 +45,9 @@ xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 cou
 .control
 run
 let middle = supply_level / 2
+let code = (v(count0) gt middle) + 2 * (v(count1) gt middle) + 4 * (v(count2) gt middle)
++ + 8 * (v(count3) gt middle) + 16 * (v(count4) gt middle) + 32 * (v(count5) gt middle)
++ + 64 * (v(count6) gt middle) + 128 * (v(count7) gt middle)
 
 * shorted domain: the first published window after en rises again
 meas tran valid_again when v(valid)=$&middle rise=1 from=8.6u
@@ -57,15 +60,7 @@ let reference_time = 7.05u
 let short_time = sample
 foreach case reference short
   let at_time = {$case}_time
-  let count = 0
-  let weight = 1
-  foreach bit count0 count1 count2 count3 count4 count5 count6 count7
-    meas tran level find v($bit) at=$&at_time
-    if level > middle
-      let count = count + weight
-    end
-    let weight = weight * 2
-  end
+  meas tran count find code at=$&at_time
   echo "count_{$case} = $&count"
   let count_{$case} = count
 end

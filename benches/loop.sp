@@ -42,26 +42,12 @@ cclock ring_clk 0 5f
 .control
 * copy error and headroom at the end of each step
 tran 0.2n 14u 0 1n
-let vds_xmi1 = abs(@n.xdut.xsense.xmi1.nsg13_lv_nmos[vds])
-let vdss_xmi1 = abs(@n.xdut.xsense.xmi1.nsg13_lv_nmos[vdss])
-let vds_xmi2 = abs(@n.xdut.xsense.xmi2.nsg13_lv_nmos[vds])
-let vdss_xmi2 = abs(@n.xdut.xsense.xmi2.nsg13_lv_nmos[vdss])
-let vds_xml1 = abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vds])
-let vdss_xml1 = abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vdss])
-let vds_xml2 = abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vds])
-let vdss_xml2 = abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vdss])
-let vds_xmt = abs(@n.xdut.xsense.xmt.nsg13_lv_nmos[vds])
-let vdss_xmt = abs(@n.xdut.xsense.xmt.nsg13_lv_nmos[vdss])
-let vds_xmf1 = abs(@n.xdut.xsense.xmf1.nsg13_lv_nmos[vds])
-let vdss_xmf1 = abs(@n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss])
-let vds_xmf2 = abs(@n.xdut.xsense.xmf2.nsg13_lv_nmos[vds])
-let vdss_xmf2 = abs(@n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss])
-let vds_xmfs1 = abs(@n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds])
-let vdss_xmfs1 = abs(@n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss])
-let vds_xmfs2 = abs(@n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds])
-let vdss_xmfs2 = abs(@n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss])
-let vds_xmc = abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vds])
-let vdss_xmc = abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vdss])
+foreach device xmi1 xmi2 xmt xmf1 xmf2 xmfs1 xmfs2
+  let margin_{$device} = @n.xdut.xsense.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xsense.{$device}.nsg13_lv_nmos[vdss]
+end
+foreach device xml1 xml2 xmc
+  let margin_{$device} = abs(@n.xdut.xsense.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsense.{$device}.nsg13_lv_pmos[vdss])
+end
 let copy_error_pct = 0
 let step_end = 5.9u
 foreach label 4 10 20 50 100
@@ -76,9 +62,8 @@ foreach label 4 10 20 50 100
   end
   let worst_margin_mv = 1000
   foreach device xmi1 xmi2 xml1 xml2 xmt xmf1 xmf2 xmfs1 xmfs2 xmc
-    meas tran drain avg vds_$device from=$&step_end to=$&window_end
-    meas tran saturation avg vdss_$device from=$&step_end to=$&window_end
-    let margin_mv = (drain - saturation) * 1000
+    meas tran margin_average avg margin_$device from=$&step_end to=$&window_end
+    let margin_mv = margin_average * 1000
     if margin_mv < worst_margin_mv
       let worst_margin_mv = margin_mv
     end

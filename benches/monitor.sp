@@ -40,6 +40,9 @@ xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 cou
 .control
 run
 let middle = supply_level / 2
+let code = (v(count0) gt middle) + 2 * (v(count1) gt middle) + 4 * (v(count2) gt middle)
++ + 8 * (v(count3) gt middle) + 16 * (v(count4) gt middle) + 32 * (v(count5) gt middle)
++ + 64 * (v(count6) gt middle) + 128 * (v(count7) gt middle)
 let step = 10.3u
 
 * published windows before the step
@@ -62,15 +65,7 @@ echo "false_flags = $&false_flags"
 meas tran flag_rise when v(flag)=$&middle rise=1 from=$&step
 let flag_latency_us = (flag_rise - step) * 1e6
 echo "flag_latency_us = $&flag_latency_us"
-let count = 0
-let weight = 1
-foreach bit count0 count1 count2 count3 count4 count5 count6 count7
-  meas tran level find v($bit) at=14u
-  if level > middle
-    let count = count + weight
-  end
-  let weight = weight * 2
-end
+meas tran count find code at=14u
 echo "count = $&count"
 
 * enable with the fault present

@@ -131,7 +131,7 @@ On a fresh machine with the EDA tools and the IHP SG13G2 kit under PDK_ROOT, the
 .ci/run
 ```
 
-.ci/setup installs make, python3, git and patch from Debian where they are missing, and fails if ngspice with its Icarus shim, Icarus Verilog, signoff or the kit can't be found.
+.ci/setup installs make, python3 and git from Debian where they are missing, and fails if ngspice with its Icarus shim, Icarus Verilog, signoff or the kit can't be found.
 
 ## Documents
 

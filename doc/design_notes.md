@@ -52,6 +52,14 @@ The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so
 
 The hard-short bench stopped with "time reversal in Icarus Shim VPI" at tt. With an output delay of 10 ps, d_cosim cuts a SPICE step back to the time of a counter output, and Icarus, which has already run to that time and can't step back, reports the reversal. The output delay is now 1 ns, the step limit of the benches, so an output never needs a step cut back. Counter outputs move 1 ns after their clock edge, which the benches, reading at mid-window, don't see.
 
+## Hard-short bench timing
+
+To save CPU, the hard-short bench was shortened so that en rose again 2.4 us earlier. At ss_cold and ss_hot no valid rose before the end of the run, and the rows read no value. The reference domain's windows run on from reset and do not restart at en, so the first valid after en can come up to one window period later. en now rises exactly one window period (1.9 us) earlier than in the domain bench, and valid comes 5.95 us after it at every corner (hardshort corner runs).
+
+## Power-down operating point at ss_cold
+
+The current bench, with one monitor in test and two powered down, found no operating point at ss_cold (gmin and source stepping failed, and the node voltages went to nan), and its rows read no value. A single powered-down monitor converged, and so did the same deck with gmin at 1e-15. The bench now ramps its supplies from zero in 1 us, so the run starts from a trivial operating point, and en and the sensed current follow after the ramp (current corner runs at every corner).
+
 ## Ring start in the freq bench
 
 At ss_cold and ss_hot the first 5 uA bin of the freq bench read 0 MHz, and the monotonic row failed there. The sense loop lags a fast ramp by about 1 us at the slow corners, so the ring had not started when the first bin began. The ramp now creeps from 40 to 45 uA for 3 us before the first bin.
