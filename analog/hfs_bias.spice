@@ -32,6 +32,7 @@ xmnb4 nd ng nr vss sg13_lv_nmos w=24u l=2u ng=4
 xrsil nr vss vss rsil w=0.5u l=98.5u b=30
 
 * outputs, two units each
+* iref is 2 uA like the others, and the untrimmed onset is ten times it
 xmref1 iref pg vdda vdda sg13_lv_pmos w=8.5u l=4.25u ng=2
 xmref2 iref pg vdda vdda sg13_lv_pmos w=8.5u l=4.25u ng=2
 xmota1 iota pg vdda vdda sg13_lv_pmos w=8.5u l=4.25u ng=2

@@ -44,13 +44,18 @@ xmi1 load shift_dom tail vss sg13_lv_nmos w=5.6u l=42u ng=1
 xmi2 gc shift_sd tail vss sg13_lv_nmos w=5.6u l=42u ng=1
 
 * ota load, weak inversion
-xml1 load load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
-xml2 gc load vdda vdda sg13_lv_pmos w=12u l=9u ng=1
+* At the onset the copy is twice the load current at every corner, since both come
+* from the reference, and W/L 12 against the cascode's 48 balances the ota there.
+* 12 um fingers, as single fingers wider than about 20 um leave the kit model's
+* width scaling.
+xml1 load load vdda vdda sg13_lv_pmos w=72u l=6u ng=6
+xml2 gc load vdda vdda sg13_lv_pmos w=72u l=6u ng=6
 
 * cascode
-* w/l 24 keeps gc high enough for the pair's output device at 100 uA, and low
-* enough for the load at 4 uA and ff_hot
-xmc icopy gc sd vdd sg13_lv_pmos w=12u l=0.5u ng=1
+* w/l 48 keeps gc high enough for the pair's output device at 100 uA, and low
+* enough for the load at 4 uA and ff_hot. l=1.5u tracks the load over temperature
+* better than minimum length.
+xmc icopy gc sd vdd sg13_lv_pmos w=72u l=1.5u ng=6
 
 * loop compensation
 * sets the dominant pole at gc, well below the mirror and level-shifter poles
@@ -58,21 +63,13 @@ xcc gc vdd cap_cmim w=26u l=26u
 
 * power-down
 xmpd gc pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+* the load node gets the same clamp, so the two leak equally at ff_hot and an
+* operating point in power-down at ss_cold does not fail on a floating load node
+xmpl load pdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 xmtpd iota pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* estimated wire loads
-cw_sd sd vss 3f
-cw_gc gc vss 4f
-cw_tail tail vss 3f
-cw_shift_dom shift_dom vss 3f
-cw_shift_sd shift_sd vss 3f
-cw_foot_diode foot_diode vss 1f
-cw_foot_tail foot_tail vss 1f
-cw_foot_dom foot_dom vss 1f
-cw_foot_sd foot_sd vss 1f
-cw_load load vss 4f
-cw_iota iota vss 4f
-cw_icopy icopy vss 1f
-cw_vdd_dom vdd_dom vss 11f
+* header row dummies, every terminal on vdd
+xmhdum0 vdd vdd vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
+xmhdum1 vdd vdd vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
 
 .ends hfs_sense

@@ -21,13 +21,17 @@ xmpd1 pbias pbias vdda vdda sg13_lv_pmos w=2u l=1u
 xmpoff pbias pd_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * current-limited first inverter
-* each limiter is sized for the replica current
+* The nmos side has twice the pmos side's limit, so the trip point sits near
+* 0.5 V at every corner, well under the swing of tap at the onset. With equal
+* limits it rose to 0.78 V at ff_hot, above the first swings of the ring there.
 xmpl1 psrc pbias vdda vdda sg13_lv_pmos w=2u l=1u
 xmpl2 psrc pbias vdda vdda sg13_lv_pmos w=2u l=1u
 xmpi first tap psrc vdda sg13_lv_pmos w=0.3u l=0.13u
 xmni first tap nsrc vss sg13_lv_nmos w=0.15u l=0.13u
 xmnl1 nsrc nbias vss vss sg13_lv_nmos w=1u l=1u
 xmnl2 nsrc nbias vss vss sg13_lv_nmos w=1u l=1u
+xmnl3 nsrc nbias vss vss sg13_lv_nmos w=1u l=1u
+xmnl4 nsrc nbias vss vss sg13_lv_nmos w=1u l=1u
 xmphold first pd_n vdda vdda sg13_lv_pmos w=0.15u l=0.13u
 
 * restoring inverter

@@ -3,7 +3,7 @@ hardfaultsense bench domain of standard cells, without and with a stuck-on nmos
 .include analog/hfs_analog.spice
 .include benches/hfs_counter.inc
 .include benches/bench_domain.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .csparam supply_level={vdd}
 
 * supplies ramp in 1 us

@@ -1,7 +1,7 @@
 hardfaultsense ring frequency from 45 to 100 uA and at the copy clamp
 
 .include analog/hfs_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -16,19 +16,19 @@ rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
 rtrim3 trim_high trim3 1k
 
-* domain: from rest to 40 uA, 45 uA at 4.5 us, 5 uA/us to 100 uA, then 250 uA at the clamp
+* domain: from rest to 40 uA, 45 uA at 4.5 us, 10 uA/us to 100 uA, then 250 uA at the clamp
 * The ring is released up to 3.2 us into the run, and the sense loop lags a fast
 * ramp by about 1 us at the slow corners, so the ramp creeps from 40 to 45 uA
 * before the first bin.
 * 100 pF of decap keeps the header time constant near 0.1 us
-isense vdd_dom 0 pwl(0 0 1u 8u 1.5u 40u 4.5u 45u 15.5u 100u 16u 250u 17u 250u)
+isense vdd_dom 0 pwl(0 0 1u 8u 1.5u 40u 4.5u 45u 10u 100u 10.2u 250u 11.2u 250u)
 cdomain vdd_dom 0 100p
 
 xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
 
 .save v(ring_clk) v(vdda)
-.tran 0.2n 17u 0 1n
+.tran 0.2n 11.2u 0 1n
 
 .control
 run

@@ -6,12 +6,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import hfs_wave
 
-# the ramp of the deck: 45 uA at 4.5 us, 5 uA/us to 100 uA at 15.5 us
+# the ramp of the deck: 45 uA at 4.5 us, 10 uA/us to 100 uA at 10 us
 RAMP_START_S = 4.5e-6
 RAMP_START_UA = 45.0
-RAMP_RATE_UA_PER_S = 5e6
+RAMP_RATE_UA_PER_S = 10e6
 BIN_UA = 5.0
-CLAMP_WINDOW_S = (16.3e-6, 17e-6)
+CLAMP_WINDOW_S = (10.5e-6, 11.2e-6)
 
 
 def time_at(current_ua):
@@ -19,10 +19,7 @@ def time_at(current_ua):
 
 
 def measure(path):
-    time, (clock, supply) = hfs_wave.read_wrdata(path, 2)
-    level = supply[-1]
-    if level <= 0.5:
-        raise hfs_wave.WaveformError(f"{path}: supply at {level} V")
+    time, clock, level = hfs_wave.read_clock(path)
     edges = hfs_wave.rising_edges(time, clock, 0.1 * level, 0.9 * level)
     lower_edges = [45.0 + BIN_UA * index for index in range(11)]
     bins = [(time_at(lower), time_at(lower + BIN_UA)) for lower in lower_edges]

@@ -1,5 +1,6 @@
 """Waveform measurements shared by the post scripts of the ring benches."""
 
+import bisect
 import math
 import os
 import sys
@@ -38,6 +39,15 @@ def read_wrdata(path, signals):
     return time, columns
 
 
+def read_clock(path):
+    """Read a wrdata file of a clock and its supply into (time, clock, supply level)."""
+    time, (clock, supply) = read_wrdata(path, 2)
+    level = supply[-1]
+    if level <= 0.5:
+        raise WaveformError(f"{path}: supply at {level} V")
+    return time, clock, level
+
+
 def rising_edges(time, values, low, high):
     """Times at which a full-swing rise passes the midpoint.
 
@@ -66,6 +76,32 @@ def rising_edges(time, values, low, high):
         elif value <= low:
             armed = True
     return edges
+
+
+def shortest_pulses(time, values, low, high, start, stop):
+    """Shortest high and low time at the midpoint, over full-swing pulses inside [start, stop].
+
+    A pulse counts only between two full-swing edges, so the partial swings at
+    the ends of the window and glitches at the midpoint are not pulses.
+    """
+    rises = [edge for edge in rising_edges(time, values, low, high) if start <= edge <= stop]
+    inverted = [-value for value in values]
+    falls = [edge for edge in rising_edges(time, inverted, -high, -low) if start <= edge <= stop]
+    high_times = following_gaps(rises, falls)
+    low_times = following_gaps(falls, rises)
+    if not high_times or not low_times:
+        raise WaveformError(f"fewer than two full-swing edges between {start} and {stop} s")
+    return min(high_times), min(low_times)
+
+
+def following_gaps(first, second):
+    """Time from each edge of `first` to the next edge of `second`."""
+    gaps = []
+    for edge in first:
+        index = bisect.bisect_right(second, edge)
+        if index < len(second):
+            gaps.append(second[index] - edge)
+    return gaps
 
 
 def full_cycles(time, values, low, high, start, stop):

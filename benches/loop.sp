@@ -1,7 +1,7 @@
-hardfaultsense sense loop gain, phase margin, copy error and ota headroom
+hardfaultsense sense loop gain, phase margin and copy error
 
 .include analog/hfs_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -28,26 +28,12 @@ xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
 
 .save v(vdd) v(vdd_dom) v(xdut.xsense.sd) i(vvdd)
-+ @n.xdut.xsense.xmi1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmi1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmi2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmi2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xml1.nsg13_lv_pmos[vds] @n.xdut.xsense.xml1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xsense.xml2.nsg13_lv_pmos[vds] @n.xdut.xsense.xml2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xsense.xmt.nsg13_lv_nmos[vds] @n.xdut.xsense.xmt.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmf1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmf2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmc.nsg13_lv_pmos[vds] @n.xdut.xsense.xmc.nsg13_lv_pmos[vdss]
 
 .control
-* copy error and headroom at the end of each step
+* copy error at the end of each step
 tran 0.2n 14u 0 1n
-foreach device xmi1 xmi2 xmt xmf1 xmf2 xmfs1 xmfs2
-  let margin_{$device} = @n.xdut.xsense.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xsense.{$device}.nsg13_lv_nmos[vdss]
-end
-foreach device xml1 xml2 xmc
-  let margin_{$device} = abs(@n.xdut.xsense.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsense.{$device}.nsg13_lv_pmos[vdss])
-end
+* OTA margins and the channel-current ratio need the schematic's device names, so
+* they are in the headroom bench.
 let copy_error_pct = 0
 let step_end = 5.9u
 foreach label 4 10 20 50 100
@@ -60,15 +46,6 @@ foreach label 4 10 20 50 100
   if abs(error_pct) > abs(copy_error_pct)
     let copy_error_pct = error_pct
   end
-  let worst_margin_mv = 1000
-  foreach device xmi1 xmi2 xml1 xml2 xmt xmf1 xmf2 xmfs1 xmfs2 xmc
-    meas tran margin_average avg margin_$device from=$&step_end to=$&window_end
-    let margin_mv = margin_average * 1000
-    if margin_mv < worst_margin_mv
-      let worst_margin_mv = margin_mv
-    end
-  end
-  echo "ota_margin_{$label}u_mv = $&worst_margin_mv"
   if step_end < 6u
     let step_end = 7.9u
   else

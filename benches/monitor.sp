@@ -2,9 +2,13 @@ hardfaultsense whole monitor, flag latency and quiet windows
 
 .include analog/hfs_analog.spice
 .include benches/hfs_counter.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .csparam supply_level={vdd}
-.param step_time=10.3u
+* The step comes at the worst phase of the 1.9 us window that make latency-phase found,
+* 10.5125 us, where a partial window ends just short of the threshold (design review,
+* flag latency against phase)
+.param step_time=10.5125u
+.csparam step_at={step_time}
 
 * supplies ramp in 1 us
 vvdd vdd 0 pwl(0 0 1u {vdd})
@@ -43,7 +47,7 @@ let middle = supply_level / 2
 let code = (v(count0) gt middle) + 2 * (v(count1) gt middle) + 4 * (v(count2) gt middle)
 + + 8 * (v(count3) gt middle) + 16 * (v(count4) gt middle) + 32 * (v(count5) gt middle)
 + + 64 * (v(count6) gt middle) + 128 * (v(count7) gt middle)
-let step = 10.3u
+let step = step_at
 
 * published windows before the step
 meas tran first_valid when v(valid)=$&middle rise=1

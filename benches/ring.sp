@@ -1,7 +1,7 @@
 hardfaultsense ring threshold at 8 and 45 uA
 
 .include analog/hfs_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -26,52 +26,24 @@ xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 * counter clock pin
 cclock ring_clk 0 5f
 
-.save v(ring_clk) v(vdda) v(xdut.xring.mid) v(xdut.xring.starve) v(xdut.icopy)
-+ @n.xdut.xring.xmnm.nsg13_lv_nmos[vds] @n.xdut.xring.xmnm.nsg13_lv_nmos[vdss]
-+ @n.xdut.xring.xmps1.nsg13_lv_pmos[vds] @n.xdut.xring.xmps1.nsg13_lv_pmos[vdss]
-+ @n.xdut.xring.xmps2.nsg13_lv_pmos[vds] @n.xdut.xring.xmps2.nsg13_lv_pmos[vdss]
-+ @n.xdut.xring.xmps3.nsg13_lv_pmos[vds] @n.xdut.xring.xmps3.nsg13_lv_pmos[vdss]
-+ @n.xdut.xring.xmps4.nsg13_lv_pmos[vds] @n.xdut.xring.xmps4.nsg13_lv_pmos[vdss]
-+ @n.xdut.xring.xmps5.nsg13_lv_pmos[vds] @n.xdut.xring.xmps5.nsg13_lv_pmos[vdss]
-+ v(xdut.xring.out1) v(xdut.xring.out2) v(xdut.xring.out3) v(xdut.xring.out4) v(xdut.tap)
+.save v(ring_clk) v(vdda) v(xdut.xring.cascode) v(xdut.xring.starve) v(xdut.icopy)
 .tran 0.2n 10u 0 1n
 
 .control
 run
 wrdata ring.txt v(ring_clk) v(vdda)
 
-* copy-chain headroom at 100 uA
-meas tran mirror_vds avg v(xdut.xring.mid) from=9.5u to=10u
+* copy-chain nodes at 100 uA
+* Device margins need the schematic's device names, so they are in the headroom bench.
+meas tran mirror_vds avg v(xdut.xring.cascode) from=9.5u to=10u
 let starve_vsg = v(vdda) - v(xdut.xring.starve)
 meas tran starve_vsg_average avg starve_vsg from=9.5u to=10u
-meas tran copy_diode_vgs avg v(xdut.icopy) from=9.5u to=10u
+meas tran copy_stack_vgs avg v(xdut.icopy) from=9.5u to=10u
 let mirror_vds_mv = mirror_vds * 1000
 let starve_vsg_mv = starve_vsg_average * 1000
-let copy_diode_vgs_mv = copy_diode_vgs * 1000
+let copy_stack_vgs_mv = copy_stack_vgs * 1000
 echo "mirror_vds_mv = $&mirror_vds_mv"
 echo "starve_vsg_mv = $&starve_vsg_mv"
-echo "copy_diode_vgs_mv = $&copy_diode_vgs_mv"
-
-* saturation margins at 100 uA
-* the mirror's averaged over the ring cycles, each starve device's at the last
-* rising trip point of its stage node
-let mirror_margin = @n.xdut.xring.xmnm.nsg13_lv_nmos[vds] - @n.xdut.xring.xmnm.nsg13_lv_nmos[vdss]
-meas tran mirror_average avg mirror_margin from=9.5u to=10u
-let mirror_margin_mv = mirror_average * 1000
-echo "mirror_margin_mv = $&mirror_margin_mv"
-let half = mean(v(vdda)) / 2
-set stage_nodes = ( xdut.xring.out1 xdut.xring.out2 xdut.xring.out3 xdut.xring.out4 xdut.tap )
-let starve_margin_mv = 1000
-foreach stage 1 2 3 4 5
-  let margin = abs(@n.xdut.xring.xmps{$stage}.nsg13_lv_pmos[vds]) - abs(@n.xdut.xring.xmps{$stage}.nsg13_lv_pmos[vdss])
-  meas tran trip when v($stage_nodes[$stage])=$&half rise=last from=9.5u to=10u
-  meas tran margin_at_trip find margin at=$&trip
-  let margin_mv = margin_at_trip * 1000
-  echo "starve_{$stage}_margin_mv = $&margin_mv"
-  if margin_mv < starve_margin_mv
-    let starve_margin_mv = margin_mv
-  end
-end
-echo "starve_margin_mv = $&starve_margin_mv"
+echo "copy_stack_vgs_mv = $&copy_stack_vgs_mv"
 .endc
 .end

@@ -10,10 +10,7 @@ WINDOWS = {"cycles_8u": (3.5e-6, 5.5e-6), "cycles_45u": (6.5e-6, 8.5e-6)}
 
 
 def measure(path):
-    time, (clock, supply) = hfs_wave.read_wrdata(path, 2)
-    level = supply[-1]
-    if level <= 0.5:
-        raise hfs_wave.WaveformError(f"{path}: supply at {level} V")
+    time, clock, level = hfs_wave.read_clock(path)
     return {
         name: hfs_wave.full_cycles(time, clock, 0.1 * level, 0.9 * level, start, stop)
         for name, (start, stop) in WINDOWS.items()

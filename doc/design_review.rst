@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the monitor was reviewed before design work against the specification, by reviewers who had no part in it and worked concrete cases through it. The tables below keep each finding, its severity, the fix or the reason for none, and the testbench or run that covers it, with its result. Every result is from the schematic with estimated wire loads. A run named "corner run" is ``signoff sim signoff/hardfaultsense.toml BENCH --corner CORNER --samples 0``, run once per bench and corner outside CI, and "CI" is the full ``signoff run`` of .ci/run.
+The plan of the monitor was reviewed before design work against the specification, by reviewers who had no part in it and worked concrete cases through it. The tables below keep each finding, its severity, the fix or the reason for none, and the testbench or run that covers it, with its result. The results in the tables of the plan and of the later changes are from the schematic with estimated wire loads, as they stood when each finding was closed; the two tables of the third revision name their view. A run named "corner run" is ``signoff sim signoff/hardfaultsense.toml BENCH --corner CORNER --samples 0``, run once per bench and corner outside CI, and "CI" is the full ``signoff run`` of .ci/run.
 
 Findings on the plan
 --------------------
@@ -167,10 +167,150 @@ Five changes against the plan were reviewed in the same way, by separate reviews
      - current and startup benches at every corner.
      - Bias settles in 0.13 to 0.98 us at the five corners, against 2 us (startup corner runs).
 
+Review of the first landing
+---------------------------
+
+The landing of the whole monitor at every corner was reviewed against the specification, the plan and its CI record. Each finding below was repaired in the third revision, which also draws hfs_sense and hfs_ring. "Extracted core" means that hfs_sense and hfs_ring were simulated from the capacitance-only extraction of their layout, and hfs_bias, hfs_squarer and hfs_ctrl from their schematics. "CI" is the full run of .ci/run on a clean clone at commit 868edf6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - The locked row onset_3sigma sampled tt only, so four corners of the specification's onset row were unjudged.
+     - high
+     - The three locked limits files are copied unchanged into signoff/; onset_3sigma takes its 40 samples at all five corners. On the drawn core the onset sigma at ss_cold rose to 3.57 uA, which the graded bleeders repaired (design notes, onset of the drawn ring; doc/attempts/onset_sigma.md).
+     - onset_sigma and onset_3sigma in CI, extracted core; make mc.
+     - Onset sigma at ss_cold 1.55 uA over 40 samples, against 2 uA (stretch 1 uA missed, pending). Mean minus and plus 3 sigma: 15.54 to 24.40 (tt), 13.18 to 22.48 (ss_cold), 14.37 to 20.98 (ss_hot), 17.26 to 29.25 (ff_cold) and 19.33 to 28.24 uA (ff_hot), inside 8 to 40 uA; sigma 1.10 to 2.00 uA over the corners (CI, extracted core).
+   * - 2
+     - CI summed 241.6 CPU minutes, and a 2-core machine would pass its 120-minute limit.
+     - high
+     - Onset bench of two passes in one run, with a bench-side step-limit element and, on the graded ring, the tran line's 10 ns up to the first edge of ring_clk and reltol 1e-3; hard-short and freq benches shortened (design notes).
+     - CI time table below, from the run folders of CI; make onset-rate.
+     - CI summed 204.8 CPU minutes over its runs, against 150: still missed, on the pending list (ci_time). The onset bench met its 15 s a run on average (61.8 minutes for 200 runs, longest 32 s); the hard-short bench (673 s longest), freq (372 s), monitor (409 s) and loop and current benches did not, since the graded ring runs faster and carries more cycles. See CI time below. The onset at 0.2 uA/us against 0.05 uA/us reads 19.87 against 19.60 uA at tt, 17.70 against 17.47 uA at ss_cold and 23.64 against 23.40 uA at ff_hot, within 0.27 uA (make onset-rate, extracted core).
+   * - 3
+     - Systematic copy offset of +10.9% at 20 uA (tt) and +17.3% (ff_hot) put the untrimmed onset near 16.7 uA at tt and spread the corner means from 14 to 21 uA.
+     - high
+     - Cause: the OTA's output sat 52 to 126 mV above its balanced point to give the cascode its gc, 0.9 to 2.6 mV of input offset. The load now runs at twice the cascode's current density, so the OTA is balanced near the onset (design notes, copy offset at the onset). The onset is recentred by iref alone.
+     - loop bench at every corner (copy error at 20 uA); make mc.
+     - Copy error at 20 uA: 0.8% (tt), -0.7% (ss_cold), -3.4% (ss_hot), 3.0% (ff_cold), 4.9% (ff_hot), loop corner runs before the graded bleeders (the sense stage is unchanged since). Corner means over 40 samples: 20.02 (tt), 17.88 (ss_cold), 17.73 (ss_hot), 23.34 (ff_cold) and 23.84 uA (ff_hot), inside the 16 to 24 uA target (make mc, extracted core).
+   * - 4
+     - The monitor bench stepped at one phase of the window, while the latency budget takes the worst.
+     - medium
+     - make latency-phase steps at eight phases of the 1.9 us window at every corner; the monitor bench now steps at the worst phase found, 10.5125 us.
+     - make latency-phase; flag_latency in CI.
+     - Worst latency over the phases 3.80 us (tt, 8.85 us), 3.56 us (ss_cold), 4.04 us (ss_hot and ff_hot, 10.5125 us) and 3.33 us (ff_cold), no false flag, against 5 us (make latency-phase on commit 63db054, the ring before the graded bleeders, extracted core). On the final core CI reads 4.04 us at ss_hot and 2.14 us at the other corners at the 10.5125 us step; the phase scan has not been rerun on the final ring.
+   * - 5
+     - NMOS copy mirror 12.8 mV out of saturation at ss_hot and 100 uA, behind the series copy clamp in triode.
+     - medium
+     - The series clamp is replaced by a replica of the starve diode and a shunt on icopy, so nothing is in series with the mirror below the knee, and the mirror is cascoded.
+     - make headroom (schematic, five corners); hardshort bench for the clamp.
+     - Copy mirror inside saturation at 100 uA by 146 (tt), 233 (ss_cold), 123 (ss_hot), 172 (ff_cold) and 64 mV (ff_hot); its cascode by at least 80 mV (ss_cold) and the starve devices by at least 187 mV (make headroom). The clamp knee is 13.9 to 14.0 uA of copy at the slow corners (review of the changed ring, finding 5).
+   * - 6
+     - The trim spanned +31.6% to -17.4% of the untrimmed onset.
+     - low
+     - The trim sets the width of the lower copy diode, 19 fixed and 0 to 15 switched units against 27 of mirror, linear in the code.
+     - make onset-trim (extracted core, tt).
+     - Codes 0, 7, 8, 9 and 15 read 13.79, 19.12, 19.87, 20.62 and 25.11 uA: -30.6% and +26.4% about code 8, steps of 0.75 to 0.76 uA (3.8%).
+   * - 7
+     - The README's 17 cycles a window at 50 uA was the first window after the step, with the header still settling behind 1 nF.
+     - medium
+     - The README gives the steady count and names the first-window count as what it is.
+     - domain, freq and monitor benches in CI.
+     - The freq bench reads 32.8 MHz at 50 uA at tt, 52 cycles in the 1.6 us gate, and the domain bench counts 56 with its stuck-on NMOS; the monitor bench's first window after the 4 to 50 uA step counts 10 while the header current settles behind 1 nF (CI, extracted core). The README states both.
+   * - 8
+     - ring_clk runs at about 35% duty, so at the clamp its high time nears 2 ns, and d_cosim counts pulses of any width.
+     - low
+     - The hard-short bench prints ring_clk's shortest high and low time under the short and at 100 uA; the counter's timing is to use them (the flow is the next part).
+     - hardshort bench at every corner in CI.
+     - Shortest ring_clk high time under the short 0.98 ns (ff_cold) to 2.94 ns (ss_hot), low time 1.28 ns (ff_cold) to 3.75 ns (ss_hot); at 100 uA at least 3.24 ns high and 5.61 ns low (CI, extracted core). The counter's timing against them waits for the flow (pending).
+
+Review of the changed ring
+--------------------------
+
+The replica clamp, the cascoded copy mirror with its linear trim, the release sink and the squarer trip were reviewed in the same way, with the netlists, the plan and the specification. Findings 6 and 7 came from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - A hard short that closes inside a gate lets the ring run at 2 to 2.9 times its clamped frequency for about 0.3 us before the clamp loop catches the copy.
+     - high
+     - None yet. The counter's timing must take the burst, or the clamp loop must be faster.
+     - transient of the ring block with a copy step to 60 uA, outside CI.
+     - Burst of 2 to 2.9 times the clamped frequency for about 0.3 us (run on the ring before the graded bleeders). Open, on the pending list (clamp_transient).
+   * - 2
+     - Clamp loop phase margin under 45 degrees at ff_cold and trim code 0, where the ring's gain is highest.
+     - medium
+     - 19 kOhm of rppd in series with the 1.5 pF clamp capacitor adds a zero near the crossing.
+     - AC run of the clamp loop at every corner and codes 0 and 15, outside CI.
+     - Phase margin at least 52.7 degrees (run on the ring before the graded bleeders).
+   * - 3
+     - The release spread from 1.4 to 4.0 us after en over the corners, so the first window after en could miss a fault.
+     - medium
+     - The hold sink went from 0.4 um to 1 um by 14 um.
+     - ring and monitor benches at every corner.
+     - Release 1.98 to 2.69 us after en; flag_at_enable 1 at every corner (CI).
+   * - 4
+     - The trim step reads 4.07 to 4.26% at the corners other than tt on the full bench.
+     - low
+     - None. The step is 1/27 of the untrimmed onset by width; the excess is the copy ratio's curvature.
+     - onset bench at codes 7, 8 and 9 at the corners, outside CI.
+     - On the pending list (trim_step); 3.8% at tt on the final ring (make onset-trim).
+   * - 5
+     - The clamp knee sits at 13.9 to 14.0 uA of copy at ss_cold and ss_hot, under the 15 uA target.
+     - low
+     - None: the count under the short still exceeds the count at 100 uA at every corner.
+     - hardshort bench at every corner (hard_short_count).
+     - On the pending list (clamp_level). Count under the short less the count at 100 uA: 81 (ss_cold) to 141 (ff_hot) (CI).
+   * - 6
+     - The squarer tripped at 0.78 V at ff_hot, above the first swings of tap, so the onset reading moved by up to 2.5 uA with small numerical changes.
+     - medium
+     - The squarer's nmos limiter has twice the pmos limiter's current: trip 0.50 to 0.56 V at every corner.
+     - DC sweep of the squarer at the five corners, outside CI.
+     - Trip 0.497 (ff_hot) to 0.556 V (tt), DC sweep of the squarer alone.
+   * - 7
+     - On the extracted core the onset sigma at ss_cold was 3.57 uA over 40 samples against 2 uA, with a nominal onset of 26.4 uA against 17.6 uA on the schematic.
+     - high
+     - Graded bleeders: stage 4 at 1:1 with the diode, the others at 0.7 to 0.9, so the ring rests at logic levels and starts by relaxation with tap at full swing. iref back at 2 uA. Five recorded attempts in doc/attempts/onset_sigma.md; the fourth, graded at 0.6 to 0.8, failed static_8u at ss_hot in CI at commit 771cac3.
+     - onset_sigma and onset_3sigma in CI; make mc.
+     - See the first landing, item 1.
+
+Sigma budget
+------------
+
+make mc-split ran the onset at ss_cold over 40 samples with mismatch on one block at a time, from the schematic, on the ring before the graded bleeders: 0.38 uA with hfs_bias alone and 1.05 uA with hfs_sense alone. The split has not been rerun on the graded ring; with every block's mismatch on, the sigma at ss_cold is 1.55 uA (CI).
+
+Crossings
+---------
+
+make crossings ran the ring, freq, loop, startup and monitor benches on the schematic of commit 771cac3 (bleeders graded at 0.6 to 0.8, iref 2 uA) at ss with 1.32 V and ff with 1.08 V at both temperatures, and at -40 C and 1.08 V with ss transistors and bcs passives (ss_fast_passives) and at 85 C and 1.32 V with ff transistors and wcs passives (ff_slow_passives). Every row held at every crossing:
+
+- ring: 0 cycles at 8 uA, 53 (ff_low_hot) to 108 (ss_high_cold) cycles at 45 uA;
+- freq: f50 28.2 (ff_low_hot) to 58.4 MHz (ss_high_cold), monotonic, clamp frequency at most 375 MHz (ff_low_cold);
+- loop: phase margin 57.0 (ss_fast_passives) to 65.1 degrees (ss_high_hot);
+- startup: reference settled in 0.20 to 0.85 us;
+- monitor: latency 2.14 us at the 10.5125 us step, no false flag, flag at enable 1.
+
+The copy error at 4 uA reads 30.8 to 70.9% there, as at the five corners (pending).
+
 CI time
 -------
 
-The full ``signoff run`` of .ci/run on a clean clone at commit d5178d7 took 37.5 minutes of wall time and 241.6 CPU minutes on 8 cores, against the aim of 30 minutes and the plan's budget of about 160 CPU minutes. Each run is one ngspice thread, so a run's wall time is its CPU time. The times below are taken from the run folders of that run.
+The full ``signoff run`` of .ci/run on a clean clone at commit 868edf6, with an empty HOME, took about 34 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, so a run's CPU time is taken as the time from its run.sp to its run.log in the run folders, with eight runs at once. Over all runs of the three configurations that is 204.8 CPU minutes, against the budget of 150 in the plan's CI line; the DRC, LVS and extraction of the two drawn blocks add 19 s. On a 2-core machine this is about 102 minutes of runs, inside the 120-minute limit but with little room, and the budget stands on the pending list (ci_time).
 
 .. list-table::
    :header-rows: 1
@@ -181,49 +321,74 @@ The full ``signoff run`` of .ci/run on a clean clone at commit d5178d7 took 37.5
      - Longest run (s)
      - Budget of the plan (CPU minutes)
    * - onset
-     - 80
-     - 95.2
-     - 94
-     - 32, for 240 runs of 8 s
+     - 200
+     - 61.8
+     - 32
+     - 50, for 200 runs of 15 s
    * - hardshort
      - 5
-     - 50.5
-     - 924
-     - 10
-   * - freq
-     - 5
-     - 34.5
-     - 516
-     - 20
+     - 39.5
+     - 673
+     - 10, 5 runs of 2 min
    * - monitor
      - 5
-     - 23.0
-     - 358
-     - 20
-   * - current
+     - 28.4
+     - 409
+     - 15, 5 runs of 3 min
+   * - freq
      - 5
-     - 17.4
-     - 252
-     - 10, with ring, header, loop and startup
+     - 22.2
+     - 372
+     - 10, 5 runs of 2 min
    * - loop
      - 5
-     - 9.8
-     - 145
-     - (in the 10 above)
+     - 13.3
+     - 184
+     - (in the 12 above)
+   * - current
+     - 5
+     - 12.6
+     - 187
+     - (in the 12 above)
    * - ring
      - 5
-     - 6.7
-     - 95
-     - (in the 10 above)
+     - 9.8
+     - 142
+     - 12, with header, loop, startup, bypass and current
+   * - ring_drawn (hfs_ring)
+     - 5
+     - 6.5
+     - 91
+     - 10, with DRC, LVS and extraction
    * - domain
      - 1
-     - 6.2
-     - 374
-     - 8
-   * - header, startup, bypass
-     - 11
-     - 0.2
-     - 8
+     - 6.4
+     - 386
+     - 6
+   * - startup_kick_on_run (fault)
+     - 5
+     - 3.3
+     - 43
+     - 10, faults aimed at short benches
+   * - header
+     - 1
+     - 0.6
+     - 39
+     - (in the 12 above)
+   * - header_drawn (hfs_sense)
+     - 1
+     - 0.1
+     - 7
      - (in the 10 above)
+   * - startup
+     - 5
+     - 0.1
+     - 1
+     - (in the 12 above)
+   * - bypass
+     - 5
+     - 0.0
+     - 1
+     - (in the 12 above)
 
-The budget is missed for two reasons. The onset bench runs with a 1 ns step limit (see the design notes), at about 71 s a run instead of 8 s. The hard-short bench runs the ring at its clamped frequency, up to 159 MHz, for most of its 14.8 us. On the other hand, the locked onset rows take their samples at tt and ss_cold only (80 runs), so the 200 runs of onset at every corner, which the specification asks for, are a make target (make mc) and not part of CI. The model, flow, layout and fault reruns are not built yet and add nothing here.
+The onset bench now meets its budget. The benches that run the ring at 50 to 100 uA and at the clamp for many microseconds (hardshort, monitor, freq) carry more cycles since the graded bleeders made the ring faster, and they are the remaining lever: each needs a shorter run at the clamp, which was not done in this revision.

@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import freq_post
+import hardshort_post
 import hfs_wave
 import ring_post
 
@@ -37,6 +38,27 @@ def clock(frequency, start, stop, step=0.1e-9, rise_fraction=0.2):
         else:
             value = 0.0
         values.append(SUPPLY * value)
+        t += step
+    return time, values
+
+
+def pulses(highs, stop, step=0.05e-9, edge=0.5e-9, start=0.0):
+    """Trapezoid pulses that pass mid-supply at each (rise, fall) pair, low elsewhere."""
+    highs = sorted(highs)
+    time = []
+    values = []
+    index = 0
+    t = start
+    while t < stop:
+        while index < len(highs) and highs[index][1] + edge / 2 <= t:
+            index += 1
+        value = 0.0
+        if index < len(highs):
+            rise, fall = highs[index]
+            if rise - edge / 2 <= t:
+                value = min(1.0, (t - rise) / edge + 0.5, (fall - t) / edge + 0.5)
+        time.append(t)
+        values.append(SUPPLY * max(0.0, value))
         t += step
     return time, values
 
@@ -87,6 +109,47 @@ class EdgeTests(unittest.TestCase):
         self.assertFalse(hfs_wave.strictly_rising([2.0, 2.0]))
 
 
+class PulseTests(unittest.TestCase):
+    def test_uneven_duty(self):
+        # 30% duty at 10 MHz: 30 ns high, 70 ns low
+        highs = [(100e-9 * k + 10e-9, 100e-9 * k + 40e-9) for k in range(10)]
+        time, values = pulses(highs, 1e-6)
+        high, low = hfs_wave.shortest_pulses(time, values, 0.12, 1.08, 0.0, 1e-6)
+        self.assertAlmostEqual(high, 30e-9, delta=0.2e-9)
+        self.assertAlmostEqual(low, 70e-9, delta=0.2e-9)
+
+    def test_inverted_swaps_high_and_low(self):
+        highs = [(100e-9 * k + 10e-9, 100e-9 * k + 40e-9) for k in range(10)]
+        time, values = pulses(highs, 1e-6)
+        inverted = [SUPPLY - value for value in values]
+        high, low = hfs_wave.shortest_pulses(time, inverted, 0.12, 1.08, 0.0, 1e-6)
+        self.assertAlmostEqual(high, 70e-9, delta=0.2e-9)
+        self.assertAlmostEqual(low, 30e-9, delta=0.2e-9)
+
+    def test_shortest_pulse_wins_wherever_it_lies(self):
+        wide = [(100e-9 * k + 10e-9, 100e-9 * k + 60e-9) for k in range(10)]
+        for narrow_index in (1, 8):
+            highs = list(wide)
+            rise, _ = highs[narrow_index]
+            highs[narrow_index] = (rise, rise + 5e-9)
+            time, values = pulses(highs, 1e-6)
+            high, low = hfs_wave.shortest_pulses(time, values, 0.12, 1.08, 0.0, 1e-6)
+            self.assertAlmostEqual(high, 5e-9, delta=0.2e-9)
+            self.assertAlmostEqual(low, 50e-9, delta=0.2e-9)
+
+    def test_window_limits_the_pulses(self):
+        highs = [(100e-9 * k + 10e-9, 100e-9 * k + 60e-9) for k in range(10)]
+        highs[2] = (210e-9, 212e-9)
+        time, values = pulses(highs, 1e-6)
+        high, _ = hfs_wave.shortest_pulses(time, values, 0.12, 1.08, 300e-9, 1e-6)
+        self.assertAlmostEqual(high, 50e-9, delta=0.2e-9)
+
+    def test_static_clock_fails(self):
+        time = [0.0, 1e-6]
+        with self.assertRaises(hfs_wave.WaveformError):
+            hfs_wave.shortest_pulses(time, [0.0, 0.0], 0.12, 1.08, 0.0, 1e-6)
+
+
 class FileTests(unittest.TestCase):
     def test_garbled_number_fails(self):
         with self.assertRaises(hfs_wave.WaveformError):
@@ -101,7 +164,8 @@ class FileTests(unittest.TestCase):
             hfs_wave.read_wrdata(os.path.join(CASES, "no_such_file.txt"), 2)
 
     def test_post_scripts_exit_nonzero_on_garbled_input(self):
-        for script, name in (("ring_post.py", "ring.txt"), ("freq_post.py", "freq.txt")):
+        for script, name in (("ring_post.py", "ring.txt"), ("freq_post.py", "freq.txt"),
+                             ("hardshort_post.py", "hardshort.txt")):
             with tempfile.TemporaryDirectory() as folder:
                 with open(os.path.join(CASES, "garbled_wrdata.txt")) as source:
                     text = source.read()
@@ -112,7 +176,7 @@ class FileTests(unittest.TestCase):
                 self.assertNotIn(" = ", result.stdout)
 
     def test_post_scripts_exit_nonzero_on_missing_input(self):
-        for script in ("ring_post.py", "freq_post.py"):
+        for script in ("ring_post.py", "freq_post.py", "hardshort_post.py"):
             with tempfile.TemporaryDirectory() as folder:
                 result = run_post(script, folder)
                 self.assertNotEqual(result.returncode, 0, script)
@@ -147,6 +211,24 @@ class RingPostTests(unittest.TestCase):
             write_wrdata(path, time, values, [0.0] * len(time))
             with self.assertRaises(hfs_wave.WaveformError):
                 ring_post.measure(path)
+
+
+class HardshortPostTests(unittest.TestCase):
+    def test_pulses_in_both_windows(self):
+        # 20 MHz at 40% duty before the short, 100 MHz at 30% duty under it
+        start, stop = hardshort_post.WINDOWS["reference"]
+        highs = [(start + 50e-9 * k + 5e-9, start + 50e-9 * k + 25e-9) for k in range(int((stop - start) / 50e-9))]
+        start, stop = hardshort_post.WINDOWS["short"]
+        highs += [(start + 10e-9 * k + 2e-9, start + 10e-9 * k + 5e-9) for k in range(int((stop - start) / 10e-9))]
+        time, values = pulses(highs, stop + 0.1e-6, step=0.1e-9, edge=0.4e-9, start=4.9e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "hardshort.txt")
+            write_wrdata(path, time, values, [SUPPLY] * len(time))
+            figures = hardshort_post.measure(path)
+        self.assertAlmostEqual(figures["high_short_ns"], 3.0, delta=0.2)
+        self.assertAlmostEqual(figures["low_short_ns"], 7.0, delta=0.2)
+        self.assertAlmostEqual(figures["high_reference_ns"], 20.0, delta=0.2)
+        self.assertAlmostEqual(figures["low_reference_ns"], 30.0, delta=0.2)
 
 
 class FreqPostTests(unittest.TestCase):

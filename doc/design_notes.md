@@ -28,13 +28,19 @@ The onset bench at ff_hot over 40 samples read a mean of 8.6 uA, because 36 samp
 
 The copy error of the sense stage is far above the 2% that the project's own row asks for at 4 uA sensed. At 4 uA the header drops only about 3.5 mV at tt, so the 2 mV of residual OTA offset that the operating-point sweep shows is a large part of it. Longer load devices, a longer tail, a wider input pair and a ten times wider cascode each moved the error at 4 uA by less than a tenth of itself. Only more drain voltage for the input pair helped, and only a little. The attempts and their figures are in doc/attempts/copy_error.md, and the row stays on the pending list with its best figure.
 
+## Copy offset at the onset
+
+The copy read +10.8% at 20 uA sensed at tt and +17.3% at ff_hot (loop corner runs), so the untrimmed onset sat near 17 uA at tt. The OTA's output had to sit 52 to 126 mV above its balanced point, the diode-side load voltage, to give the cascode the gc it needed, and that over an OTA gain of about 50 is the 0.9 to 2.6 mV of input offset that the sense offset bench measures. The load now runs at twice the cascode's current density (72 um by 6 um against 72 um by 1.5 um), and since the copy at the onset is twice the load current at every corner, the OTA is balanced near the onset. The copy at 20 uA is now within 5% at every corner, and the onset at tt is 20.7 uA. The attempts and their figures are in doc/attempts/copy_error.md.
+
 ## Bleeder gate line in power-down
 
 The first cut pulled the bleeder gate line to vdda in power-down, so that each bleeder held its stage node low. That put 1.2 V across about 370 um2 of thin NMOS gate, whose tunnelling current at tt is about 0.4 nA/um2, and the current bench read 162 nA from vdda with en low against the 100 nA row. The line is now pulled to vss, and each stage node has its own small pull-down on pd. The power-down current at tt fell to 11 nA (operating point of the whole analog top with en low, schematic).
 
 ## Onset bench step limit
 
-The onset bench first ran with a 10 ns step limit, since at tt it read 18.864 uA at 10 ns and 18.875 uA at 1 ns, for 15 s and 98 s of CPU, and the onset rows run the bench 80 times in CI. Near the onset the ring grows out of a balanced state, and a long step damps that growth. Over the mismatch samples of the final circuit, one ff_hot sample read 20.64 uA at 10 ns and 18.31 uA at 1 ns, and one ff_cold sample read 25.77 uA at 2 ns and 23.89 uA at 1 ns (onset runs of single samples, outside CI). The bench now uses 1 ns like the other ring benches, at a median of 71 s a run in CI.
+The onset bench first ran with a 10 ns step limit, since at tt it read 18.864 uA at 10 ns and 18.875 uA at 1 ns, for 15 s and 98 s of CPU. Near the onset the ring grows out of a balanced state, and a long step damps that growth. Over the mismatch samples, one ff_hot sample read 20.64 uA at 10 ns and 18.31 uA at 1 ns, so the bench went to 1 ns throughout, at 60 to 145 s a run, while the onset rows run it 200 times in CI. ngspice keeps one step limit for a whole transient, so the bench now bounds the step with a bench-side Verilog-A element (benches/step_limit.va) that calls $bound_step while its gate is high and carries no current. With the cascoded copy mirror the ring stays in its balanced state at 10 ns near the onset (ff_cold up to 48 uA) and at 8 ns at ss_cold, so the bench uses 5 ns in a coarse pass at 1 uA/us, then sets the fine ramp 3.5 uA below the coarse swing and runs it at 4 ns, and drops to 1 ns once tap swings. A run takes 16 to 20 s of CPU at the five corners, and reads within 0.05 uA of the 1 ns bench at tt, ss_cold, ff_cold and ff_hot, and 0.19 uA at ss_hot (onset corner runs of both benches on the same circuit).
+
+With the graded bleeders (see onset of the drawn ring) the ring starts by relaxation, not out of a balanced state, and the bench reads the same onset to within 0.005 uA at the five corners with the tran line's 10 ns before the first edge of ring_clk and 1 ns after it, as with 5 and 4 ns, and with reltol 1e-3 as with 1e-4; at 1e-4 and 4 ns a run took 34 to 49 s, at 1e-3 and 10 ns 16 to 25 s (onset corner runs, five at once on eight cores). The coarse pass now waits for the first fall of ring_clk after a rise, and the fine pass for an edge, since tap may rest high below the onset; the ring must make no edge in the microsecond before the fine ramp has risen by 1 uA, since after the coarse reading it runs on for up to 2.3 us while the sensed current falls behind the domain's 1 nF. In CI at commit ad10b32 one ff_cold mismatch sample stopped at 20.6 us on "timestep too small" at reltol 1e-3. With rshunt=1e12, which gives every node 1 pS to ground, it read 24.09 uA like the same sample at reltol 1e-4, and three other samples moved by under 0.001 uA at the same run time; the bench keeps reltol 1e-3 with rshunt (single runs of the CI samples).
 
 ## Reference temperature coefficient
 
@@ -42,11 +48,27 @@ With rppd in series with rsil, the resistor's temperature coefficient was lower 
 
 ## Trim range
 
-Onset trim is a binary set of bleeder-diode legs. The onset scales as one over the diode width, so with code 8 at the untrimmed width and 16 codes, reaching -25% at code 15 needs a step of at least 4.8% of the code-8 width, which is a 7.7% step at code 0. The legs keep every step under 4% (0.15 um on 3.8 um at code 0), and the trim spans +31.6% to -17.4% of the untrimmed onset by width ratio. The -25% end of the architecture's trim target is not met, and stays on the pending list.
+Onset trim was first a binary set of bleeder-diode legs. The onset scales as one over the diode width, so with code 8 at the untrimmed width and 16 codes, reaching -25% at code 15 needs a step of at least 4.8% of the code-8 width, which is a 7.7% step at code 0. The legs kept every step under 4% and spanned only +31.6% to -17.4%. The trim now sets the width of the lower copy diode instead, in units of 1.5 um with 19 fixed and 0 to 15 switched against 27 units of mirror. The onset is then linear in the code, at 1/27 (3.7%) of the untrimmed onset a step, and the DC sweep of the ring block gives a copy ratio of 1.422 at code 0, 1.008 at code 8 and 0.805 at code 15 at tt with 2 uA of copy, an onset of -29.1% and +25.2% about code 8. The switches sit between the diode node and each leg's drain, where their drop leaves the legs in saturation.
+
+## Copy mirror in triode behind the series clamp
+
+The series copy clamp, a long NMOS biased from iclp between the copy mirror and the starve diode, dropped about 0.4 V below its knee. At ss_hot and 100 uA sensed it left the NMOS mirror 10 to 13 mV out of saturation (DC sweep of the ring block and ring corner run), and it already compressed the copy by 4 to 7% at 10 uA. A source-follower clamp can't do better at 1.08 V, since its drop below the knee is set by its overdrive at the knee, and the gate can't rise far enough above the threshold. The clamp is now a replica of the starve diode at 2/17 of its width, working against iclp into node clamp, and an NMOS shunt that takes the excess copy from icopy once the ring current passes 8.5 iclp. Below the knee nothing is in series with the mirror.
+
+## Copy mirror drain voltage
+
+With the series clamp gone, the NMOS mirror's drain sat at the starve line, 0.65 to 0.9 V, while the copy diode sat at 0.25 V. In weak inversion the mirror's current rises about 25% from 0.25 to 0.65 V of drain voltage at L = 2.4 um (single-device sweep at tt), and the copy read 1.25 times the input at code 8. The mirror is now cascoded, with the copy diode stacked under a matching diode-connected cascode, so the mirror's drain follows the lower diode. The copy ratio at code 8 is within 1% from 2 to 10 uA of copy at every corner (DC sweep of the ring block). The lower diode and the mirror went to L = 4.8 um, which gives the mirror 65 mV of margin at ff_hot and the cascode 77 mV at ss_cold at 100 uA sensed (ring corner runs).
+
+## Clamp loop oscillation
+
+With 0.34 pF at node clamp and a 4 um by 0.5 um shunt, the clamp loop oscillated at about 10 MHz between 8 and 26 uA of ring current once the copy passed the knee (transient of the ring block with a copy step to 60 uA, tt). The loop's crossing sat above the poles of the base node, which carries about 3.5 pF of mirror gate, and of the starve line. The shunt went to 4 um by 1 um and the clamp capacitor to 1.5 pF, and the same step then settled in about 0.3 us at tt, ff_cold, ss_cold, ss_hot and ff_hot.
+
+## Copy mirror leakage in power-down
+
+In power-down the starve line is at vdda and the cascoded mirror is a stack of two wide off NMOS from it to vss. At ff_hot it leaked 95 nA, and the current bench read 139 nA from vdda against the 100 nA row. Footers on pdb under the copy diodes and under the mirror cut the stack to 6.8 nA, and the top's current with en low fell to 49.9 nA at ff_hot (transient of the analog top at code 0). The two footers carry equal currents at code 8, so their drops cancel in the copy.
 
 ## Count of a slow ring
 
-The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so a window starts counting up to two ring periods late and the count reads up to two low. The flag threshold of 4 is far below the count at 50 uA sensed (17 at tt in the monitor bench), so the counter is left as the architecture gives it.
+The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so a window starts counting up to two ring periods late and the count reads up to two low. The flag threshold of 4 is far below the count at 50 uA sensed (52 cycles at 50 uA at tt, from the freq bench, and 10 in the first window after the monitor bench's step), so the counter is left as the architecture gives it.
 
 ## Time reversal in the counter co-simulation
 
@@ -70,7 +92,33 @@ A `let` line takes `>` as output redirection, so `let flag = level > middle` wro
 
 ## Onset ramp overshoot
 
-With the ramp at 0.2 uA/us, the onset bench read 17.89 uA at tt, and 17.35 uA at 0.05 uA/us (make onset-rate). The difference of 0.54 uA was just above the 0.5 uA that the architecture allows the ramp. After the OTA and ring changes of this revision, and with the 1 ns step limit, the two read 16.74 and 16.33 uA, a difference of 0.41 uA (make onset-rate at tt), so the bench keeps 0.2 uA/us.
+With the ramp at 0.2 uA/us, the onset bench read 17.89 uA at tt, and 17.35 uA at 0.05 uA/us (make onset-rate). The difference of 0.54 uA was just above the 0.5 uA that the architecture allows the ramp. After the OTA and ring changes of the second revision, and with the 1 ns step limit, the two read 16.74 and 16.33 uA. With the resized OTA load and cascode, the cascoded copy mirror and the two-pass bench, they read 20.72 and 20.33 uA at tt (0.39 uA), 18.80 and 18.56 uA at ss_cold (0.25 uA) and 25.12 and 24.78 uA at ff_hot (0.34 uA), so the bench keeps 0.2 uA/us (onset corner runs at both rates, schematic). On the extracted core with the graded bleeders they read 19.87 and 19.60 uA at tt (0.27 uA), 17.70 and 17.47 uA at ss_cold (0.23 uA) and 23.64 and 23.40 uA at ff_hot (0.24 uA) (make onset-rate).
+
+## Onset reading at ff_hot
+
+At ff_hot the ring swings at tap for 1.5 to 3.4 uA of sensed current before ring_clk makes a full cycle, because the first swings of tap near the onset peak at about 0.8 V and the squarer's first inverter tripped at 0.78 V there (DC sweep of the squarer at the five corners, 0.54 V at ss and 0.62 V at tt). The onset reading moved by up to 2.5 uA with small numerical changes, and on the extracted core it read 31.3 uA at ff_hot against 25.1 uA on the schematic. The squarer's nmos limiter now has twice the pmos limiter's current, which puts the trip point at 0.50 to 0.56 V at every corner, and the extracted core reads 25.4 uA at ff_hot (onset corner runs before the bias recentring), with a run time of under 30 s there instead of over two minutes.
+
+## Ring release spread
+
+With a 0.4 um hold sink, the ring release came 1.4 to 4.0 us after en over the corners, so at the slow end the first window after en could start with the ring still held. The sink went to 1 um by 14 um, whose longer channel tracks iclp over the corners, and the release now comes 1.98 to 2.69 us after en (ring corner runs, schematic, on the ring before the graded bleeders).
+
+## Clamp loop at trim code 0
+
+At code 0 the copy diode is narrowest, the ring's gain from icopy is highest, and the clamp loop's phase margin fell under 45 degrees at ff_cold. 19 kOhm of rppd in series with the 1.5 pF clamp capacitor adds a zero near the loop's crossing, and the margin is now at least 52.7 degrees at every corner and at codes 0 and 15 (AC run of the clamp loop, schematic, on the ring before the graded bleeders).
+
+## Onset of the drawn ring
+
+On the extracted core the onset sigma at ss_cold over 40 samples was 3.57 uA against the 2 uA row, with samples from 19.4 to 33.2 uA and a nominal 26.4 uA, while the schematic read 17.6 uA. Three causes were found in turn (runs in doc/attempts/onset_sigma.md):
+
+1. The schematic drew each starve device as one 17 um device of two fingers, the layout as two 8.5 um devices. With the starve devices and bleeders written as the drawn halves, the schematic read 23.0 to 38.5 uA at ss_cold over 29 samples, like the extraction. A ring of five equal stages rises in common mode to a balanced state, and its oscillation grows out of it slowly; small changes of the rail and node capacitances (each of them alone: a wider stage NMOS, a narrower or wider stage PMOS, larger timing caps) moved the ring from a small limit cycle to full swing at 2.1 uA of copy, ss_cold.
+2. With a 25% stronger bleeder on stage 5, the other stages rest at logic levels below the onset and the ring starts by relaxation. Over 36 samples at ss_cold the onset read 17.4 uA mean and 1.31 uA sigma, but the runs took 100 to 200 s, and at tt the ring ran from 16.5 uA with tap, the strongest stage's node, swinging only to 0.5 V, below the squarer's 0.55 V trip: the onset read 20.5 uA, set by the squarer and not by the bleeder.
+3. With the strong bleeder on stage 4 and tap one stage after it, tap swings rail to rail from the first cycle, but the four equal weak stages rose together at 0.8 of the onset and made a full ring_clk cycle there (12.96 uA at tt).
+
+The bleeders are now graded: stage 4 at 5 um, 1:1 with the diode, stage 5 at 3.5 um, stage 2 at 4 um and stages 1 and 3 at 4.5 um. As the copy rises, tap rises alone at 0.7 of the onset and holds stage 1 low, out2 rises at 0.8 and holds stage 3 low, and out4 holds tap high until the copy passes stage 4's bleeder. The ring then runs from the first cycle with tap at full swing, and the onset reads 19.87 uA at tt, 17.70 at ss_cold, 17.61 at ss_hot, 23.11 at ff_cold and 23.64 at ff_hot (onset corner runs, extracted core, with iref back at 2 uA). Below the onset tap rests high from 0.7 of the onset on, so ring_clk holds a level and makes no edge. A first grading at 0.6, 0.7 and 0.8 failed static_8u at ss_hot in CI (commit 771cac3): the copy, still settling when the release lets the ring go 2.9 us after en, passed 0.6 of the onset with 8 uA sensed, and tap rose to 0.73 V and fell back, one cycle of ring_clk. At 0.7 tap peaks at 0.17 V there (ring runs at ss_hot on the extracted core).
+
+## Onset bench operating point
+
+With the graded bleeders the onset bench found no operating point at ss_cold (gmin and source stepping failed, then "timestep too small"), and a 10% change of one bleeder or a gmin of 1e-15 moved the failure from one netlist to another. The bench now ramps both supplies from zero in 0.1 us, so it starts from the trivial operating point, and raises en at 1.2 us, after the release capacitor has charged through its weak precharge; with en at 0.2 us the ring ran on the start-up copy from 1.4 us on, before its release.
 
 ## Ring frozen at its balanced state
 

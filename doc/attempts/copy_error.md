@@ -52,3 +52,52 @@ The loop bench at the five corners (corner runs, schematic) reads:
 The row's figure is the worst magnitude, 137.4% at ff_hot and 4 uA. The copy is within 2.7% from 50 to 100 uA at every corner, which spans the frequency rows. Below the onset the copy reads high, which moves the onset down. The onset rows hold that effect, since the onset bench senses through the same loop.
 
 The best figure of the four attempts is the 52.4% of attempt 3 (level shifters at W/L 1/10), which put the tail 4 mV inside saturation at tt and out of it at ss_hot. With a five-transistor OTA at 1.08 V, a copy within 2% at 4 uA would need about thirty times less offset than any of the attempts reached, and the row stays on the pending list as unmet.
+
+## Offset at 20 uA
+
+The loop bench read the copy at +10.8% at 20 uA at tt and +17.3% at ff_hot, so the untrimmed onset sat near 17 uA at tt instead of the 20 uA that the bleeder sets. The figures below are from the schematic. The operating points come from the sense offset bench, a transient on the loop bench's current steps that averages each quantity over the last 0.1 us of the step (run outside CI at each corner), and the copy errors from the loop bench corner runs.
+
+### Cause
+
+| Quantity at 20 uA | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vdd_dom - sd (mV) | 1.75 | 1.00 | 1.81 | 1.54 | 2.60 |
+| Header drop (mV) | 16.6 | 15.6 | 22.4 | 12.5 | 17.0 |
+| load, the balanced output (V) | 0.727 | 0.558 | 0.600 | 0.863 | 0.898 |
+| gc that MC needs (V) | 0.813 | 0.610 | 0.683 | 0.946 | 1.023 |
+| gc - load (mV) | 86 | 52 | 83 | 84 | 126 |
+| Input pair V_DS mismatch (mV) | -86 | -52 | -83 | -84 | -126 |
+| OTA gain, gm / (gds of the output device and its load) | 58 | 62 | 54 | 62 | 48 |
+| (gc - load) / gain (mV) | 1.48 | 0.85 | 1.54 | 1.34 | 2.62 |
+| Offset at the pair's gates (mV) | 1.57 | 0.89 | 1.55 | 1.38 | 2.32 |
+| Follower currents (uA) | 2.441, 2.440 | 2.002, 2.002 | 2.059, 2.057 | 2.984, 2.983 | 3.121, 3.120 |
+| Follower V_GS difference (mV) | 0.2 | 0.1 | 0.3 | 0.2 | 0.2 |
+| Gate current into vdd_dom and into sd (nA) | 0.09 | 0.01 | 0.03 | 0.21 | 0.61 |
+| Bypass leakage into vdd_dom (nA) | 1.1 | 0.0 | 5.8 | 0.1 | 68 |
+| 10 x I(MS) / I(MH) - 1 (%) | 10.4 | 6.3 | 7.9 | 12.2 | 15.2 |
+| Offset over header drop (%) | 10.5 | 6.4 | 8.1 | 12.3 | 15.3 |
+| Loop bench copy error (%) | 10.8 | 6.4 | 8.1 | 13.3 | 17.3 |
+
+The suspect is confirmed. The five-transistor OTA's output has to sit at the gc that MC needs, 52 to 126 mV above the diode-side load voltage, and that difference over the OTA gain is 94 to 113% of the offset seen at the pair's gates. The followers match within 0.3 mV, the gate currents are below 1 nA against a 2.2 uA copy, and the bypass leakage at ff_hot moves the copy by -0.3%. The same holds at every step: at 100 uA gc sits 39 to 122 mV below the load voltage, which is the -1 to -2.5% there.
+
+The gain can't be raised by sizing. The kit's NMOS has an intrinsic gain gm/gds of 59 to 82 at 1 uA for every geometry from 40 um by 6 um to 5.6 um by 84 um (operating points at tt), and at tt the output device's gds is four times the load's. From 4 to 100 uA MC's V_SG rises by 134 mV and the header drop by 84 mV, so the OTA can be balanced at one current only.
+
+At ff_cold and ff_hot the loop bench reads 1 to 2% more than the device ratio, since its copy is vdd's current less the sensed current, and that holds the gate tunnelling of the ten header units and of MS to vss, about 40 nA at ff_hot. The loop bench now also prints the ratio of the channel currents.
+
+### Attempt 5: load and cascode sized for balance at the onset copy
+
+At the onset the copy equals the bleeder current, and that and the OTA tail come from the same reference, so the copy at the onset is twice the load current at every corner. The load went from 12 um by 9 um to 72 um by 6 um (W/L 12) and MC from 12 um by 0.5 um to 72 um by 1.5 um (W/L 48), so the load runs at twice MC's current density and the OTA is balanced near the onset copy. MC at 1.5 um tracks the load over temperature better than at 0.5 um, and the wider MC raises gc at 100 uA, which gives the output-side input device its margin back. Both are drawn in 12 um fingers, because a single finger wider than about 20 um leaves the kit model's width scaling (a 32 um finger reads 37 mV more V_SG at ff_hot than two 16 um fingers at the same current).
+
+With the larger load the operating point in power-down at ss_cold failed (gmin and source stepping, nan) on three of four mismatch samples, and on one of sixteen with the old load. A clamp on the load node like xmpd on gc (xmpl, 1 um by 0.13 um on pdb) fixed it on all of them. The two clamps leak alike at ff_hot, so their currents cancel in the mirror. With xmpd alone the ff_hot error read 1.3% lower.
+
+Six other sizings were compared on the sense offset bench and the loop bench first (runs outside CI). A shorter load (32 um by 4 um) left ff_hot at 6.7% at 20 uA, and an MC of 96 um by 1.5 um moved the 100 uA errors inward but ff_hot to 6 to 7% at 20 uA.
+
+| Corner | 4 uA (%) | 10 uA (%) | 20 uA (%) | 50 uA (%) | 100 uA (%) | Worst OTA margin (mV) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 41.5 | 3.6 | 0.8 | -2.1 | -3.1 | 170 | 60.8 |
+| ss_cold | 27.6 | 0.5 | -0.7 | -2.6 | -2.9 | 102 | 63.0 |
+| ss_hot | 41.8 | -5.2 | -3.4 | -1.4 | -2.0 | 54 | 64.3 |
+| ff_cold | 48.3 | 12.0 | 3.0 | -1.7 | -2.4 | 197 | 58.5 |
+| ff_hot | 74.5 | 15.3 | 4.9 | -1.1 | -3.0 | 50 | 60.2 |
+
+The copy at 20 uA is within 5% at every corner, 4.9% at ff_hot being the closest. At ss_hot the loop has not settled 2 us after the step, where gc still moves at about 6 mV/us. The copy held at 20 uA for 12 us reads -0.3% against -3.4% at 2 us (sense offset bench with a longer step). The larger MC adds gate capacitance to gc, so the loop's unity-gain frequency at 4 uA fell from 0.11 to 0.07 MHz there. The copy at 50 uA is within 2.6%, and at 100 uA within 3.0% except at tt, where it reads -3.1%. The worst OTA margin rose from 40 to 54 mV at ss_hot and 100 uA, and from 45 to 49.7 mV at ff_hot and 4 uA, still 0.3 mV short of 50 mV. The worst phase margin rose from 53.4 to 58.5 degrees. The row's figure, the worst magnitude at 4 uA, fell from 137.4% to 74.5% at ff_hot.
