@@ -1,7 +1,7 @@
 hardfaultsense analog supply current in test and in power-down
 
 .include analog/hfs_analog.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .param enable_level=1 trim_level=0 trim3_level=1 sensed=50u
 
 * supplies ramp in 1 us
@@ -22,23 +22,31 @@ rtrim2 trim_low trim2 1k
 rtrim3 trim_high trim3 1k
 
 * domain at 50 uA in test, idle in power-down
+* 100 pF of decap keeps the header time constant near 0.1 us, so the copy has
+* settled when the average starts
 isense vdd_dom 0 pwl(0 0 1.5u 0 2.5u 8u 4u {sensed})
-cdomain vdd_dom 0 1n
+cdomain vdd_dom 0 100p
 
 xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
 
+* 1 ns from 3.4 us, before the ring is released, and 10 ns through the power-down runs
+.param limit_from=3.4u
+.include benches/step_limit.inc
+
 .save i(vvdda)
 
 .control
-tran 0.2n 8u 0 1n
-meas tran test_current avg i(vvdda) from=7u to=8u
+pre_osdi $ROOT/build/osdi/step_limit.osdi
+tran 0.2n 6.5u 0 10n
+meas tran test_current avg i(vvdda) from=5.5u to=6.5u
 let own_ua = -test_current * 1e6
 echo "own_ua = $&own_ua"
 
 * power-down at codes 0 and 15
 * Power-down holds every node at a rail, so a short run reaches the leakage.
 alterparam enable_level = 0
+alterparam limit_from = 1
 alterparam sensed = 0
 set powerdown_na = 0
 foreach code 0 15

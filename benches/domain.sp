@@ -37,11 +37,20 @@ xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 count6 count7
 + flag valid vdda 0 hfs_counter_cosim
 
+* step limit
+* 1 ns through the power-up and en, 10 ns while the clean domain rests, and 1 ns again
+* from 9.6 us, before the fault closes. 10 ns steps stopped the power-up of the
+* domain's cells on "timestep too small".
+.model step_limit step_limit unit=1n
+vlimit limit_gate 0 pwl(0 1 2u 1 2.001u 0 9.6u 0 9.601u 1)
+nlimit limit_gate 0 step_limit
+
 .save v(flag) v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7)
-.tran 0.2n 16.8u 0 1n
+.tran 0.2n 16.8u 0 10n
 
 .control
+pre_osdi $ROOT/build/osdi/step_limit.osdi
 run
 let middle = supply_level / 2
 

@@ -21,16 +21,21 @@ rtrim3 trim_high trim3 1k
 * ramp by about 1 us at the slow corners, so the ramp creeps from 40 to 45 uA
 * before the first bin.
 * 100 pF of decap keeps the header time constant near 0.1 us
-isense vdd_dom 0 pwl(0 0 1u 8u 1.5u 40u 4.5u 45u 10u 100u 10.2u 250u 11.2u 250u)
+isense vdd_dom 0 pwl(0 0 1u 8u 1.5u 40u 4.5u 45u 10u 100u 10.2u 250u 10.75u 250u)
 cdomain vdd_dom 0 100p
 
 xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
 
+* 1 ns from 2.1 us, before the ring is released
+.param limit_from=2.1u
+.include benches/step_limit.inc
+
 .save v(ring_clk) v(vdda)
-.tran 0.2n 11.2u 0 1n
+.tran 0.2n 10.75u 0 10n
 
 .control
+pre_osdi $ROOT/build/osdi/step_limit.osdi
 run
 wrdata freq.txt v(ring_clk) v(vdda)
 .endc

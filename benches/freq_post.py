@@ -11,7 +11,7 @@ RAMP_START_S = 4.5e-6
 RAMP_START_UA = 45.0
 RAMP_RATE_UA_PER_S = 10e6
 BIN_UA = 5.0
-CLAMP_WINDOW_S = (10.5e-6, 11.2e-6)
+CLAMP_WINDOW_S = (10.45e-6, 10.75e-6)
 
 
 def time_at(current_ua):

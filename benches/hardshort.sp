@@ -37,11 +37,16 @@ xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 count6 count7
 + flag valid vdda 0 hfs_counter_cosim
 
+* 1 ns from 4.4 us, before the step to 100 uA
+.param limit_from=4.4u
+.include benches/step_limit.inc
+
 .save v(flag) v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7) v(ring_clk) v(vdda)
-.tran 0.2n 9u 0 1n
+.tran 0.2n 9u 0 10n
 
 .control
+pre_osdi $ROOT/build/osdi/step_limit.osdi
 run
 wrdata hardshort.txt v(ring_clk) v(vdda)
 let middle = supply_level / 2

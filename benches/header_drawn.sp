@@ -21,22 +21,7 @@ xctrl en vdd vdda 0 vdd_dom pd pdb hfs_ctrl
 xbias vdda 0 pd pdb iref iota iclp hfs_bias
 xsense vdd vdda 0 vdd_dom icopy iota pd pdb hfs_sense
 
-* icopy sees the ring's copy input at trim code 8, the cascode diode over the
-* lower diode with its one switched leg, and the gate of the cascoded copy mirror
-xmncc icopy icopy base 0 sg13_lv_nmos w=40u l=1u ng=8
-xmnc base base 0 0 sg13_lv_nmos w=40.5u l=4.8u ng=27
-xmnmc vdda icopy cascode 0 sg13_lv_nmos w=40u l=1u ng=8
-xmnm cascode base 0 0 sg13_lv_nmos w=40.5u l=4.8u ng=27
-
-* the ring's bleeder and clamp diodes keep the other bias outputs at their levels
-xmbd iref iref 0 0 sg13_lv_nmos w=5u l=12u ng=1
-xmnld iclp iclp 0 0 sg13_lv_nmos w=4u l=4u ng=1
-
-* wire loads between blocks, as in the top netlist
-cw_pd pd 0 20f
-cw_pdb pdb 0 20f
-cw_iota iota 0 10f
-cw_icopy icopy 0 10f
+.include benches/copy_load.inc
 
 .save v(vdd) v(vdd_dom) v(xsense.sd) v(icopy)
 .tran 0.2n 3.5u 0 1n

@@ -1,21 +1,17 @@
 hardfaultsense sense loop gain, phase margin and copy error
 
-.include analog/hfs_analog.spice
+.include analog/hfs_bias.spice
+.include analog/hfs_ctrl.spice
 .option method=gear reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 
-* enable and trim code 8
+* enable
 * the dc value enables the monitor for the ac operating points
 venable enable_source 0 dc {vdd} pwl(0 0 0.2u 0 0.3u {vdd})
 renable enable_source en 1k
-vtrim_high trim_high 0 {vdd}
-rtrim0 0 trim0 1k
-rtrim1 0 trim1 1k
-rtrim2 0 trim2 1k
-rtrim3 trim_high trim3 1k
 
 * domain: steps of 4, 10, 20, 50 and 100 uA for the transient
 * 100 pF of decap keeps the header time constant near 0.1 us, and the long first
@@ -24,10 +20,13 @@ isense vdd_dom 0 pwl(0 0 1u 4u 6u 4u 6.1u 10u 8u 10u 8.1u 20u 10u 20u 10.1u 50u 
 iexcite vdd_dom 0 dc 0 ac 1
 cdomain vdd_dom 0 100p
 
-xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
-cclock ring_clk 0 5f
+xctrl en vdd vdda 0 vdd_dom pd pdb hfs_ctrl
+xbias vdda 0 pd pdb iref iota iclp hfs_bias
+xsense vdd vdda 0 vdd_dom icopy iota pd pdb hfs_sense
 
-.save v(vdd) v(vdd_dom) v(xdut.xsense.sd) i(vvdd)
+.include benches/copy_load.inc
+
+.save v(vdd) v(vdd_dom) v(xsense.sd) i(vvdd)
 
 .control
 * copy error at the end of each step
@@ -60,7 +59,7 @@ set worst_margin = 180
 foreach label 4 50 100
   alter iexcite dc = {$label}u
   ac dec 20 10 1g
-  let loop_gain = v(xdut.xsense.sd) / (v(vdd_dom) - v(xdut.xsense.sd))
+  let loop_gain = v(xsense.sd) / (v(vdd_dom) - v(xsense.sd))
   let gain_db = db(loop_gain)
   let phase = cph(loop_gain) * 180 / pi
   let dc_gain_db = gain_db[0]

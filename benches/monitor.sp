@@ -19,7 +19,7 @@ vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk_ref 1k
 vreset reset_source 0 pwl(0 0 1.2u 0 1.201u {vdd})
 rreset reset_source rst_n 1k
-venable enable_source 0 pwl(0 0 1.5u 0 1.501u {vdd} 15.5u {vdd} 15.501u 0 16.5u 0 16.501u {vdd})
+venable enable_source 0 pwl(0 0 1.5u 0 1.501u {vdd} 15u {vdd} 15.001u 0 16.5u 0 16.501u {vdd})
 renable enable_source en 1k
 vtrim_high trim_high 0 pwl(0 0 1u {vdd})
 rtrim0 0 trim0 1k
@@ -37,11 +37,16 @@ xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 xcounter clk_ref rst_n en ring_clk count0 count1 count2 count3 count4 count5 count6 count7
 + flag valid vdda 0 hfs_counter_cosim
 
+* 1 ns from 0.1 us before the step, 10 ns through the start-up and the quiet windows
+.param limit_from={step_time - 0.1u}
+.include benches/step_limit.inc
+
 .save v(flag) v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5)
 + v(count6) v(count7)
-.tran 0.2n 22.5u 0 1n
+.tran 0.2n 22.5u 0 10n
 
 .control
+pre_osdi $ROOT/build/osdi/step_limit.osdi
 run
 let middle = supply_level / 2
 let code = (v(count0) gt middle) + 2 * (v(count1) gt middle) + 4 * (v(count2) gt middle)

@@ -5,7 +5,7 @@ hardfaultsense onset, sensed current at the first full ring cycle
 * small" without it, and the onset moves by under 0.001 uA with it (design notes,
 * onset bench step limit)
 .option method=gear reltol=1e-3 rshunt=1e12
-.param rate=0.2 approach_rate=1 code=8
+.param rate=0.2 approach_rate=2 code=8
 .csparam supply_level={vdd}
 .csparam fine_rate={rate}
 .csparam approach_rate={approach_rate}
@@ -31,8 +31,10 @@ rtrim3 trim3_source trim3 1k
 * domain: 8 uA by 3 us, then approach_rate uA/us
 * Once the ring has first run, the control section rewrites the ramp to fall to the
 * fine start in 1 us and rise from there at rate uA/us to 48 uA.
+* 100 pF of decap keeps the header time constant near 0.1 us, so the header current
+* lags the fine ramp by about 0.02 uA and the ring stops soon after the fall.
 isense vdd_dom 0 pwl(0 0 3u 8u {3u + 40u / approach_rate} 48u)
-cdomain vdd_dom 0 1n
+cdomain vdd_dom 0 100p
 
 xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
@@ -53,7 +55,7 @@ pre_osdi $ROOT/build/osdi/step_limit.osdi
 let high = 0.9 * supply_level
 let low = 0.1 * supply_level
 let half = 0.5 * supply_level
-let margin = 3.5
+let margin = 4.2
 let settle = 1
 let coarse_end = 3u + 40u / approach_rate
 let run_end = coarse_end + 1u + 40u / fine_rate

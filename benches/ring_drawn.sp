@@ -3,7 +3,7 @@ hardfaultsense drawn ring alone, frequency at a 5 uA copy
 .include analog/hfs_bias.spice
 .include analog/hfs_ctrl.spice
 .include analog/hfs_squarer.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * supplies
 vvdd vdd 0 {vdd}
