@@ -10,7 +10,7 @@ JOBS := 4
 # one window period after the gate opens at 8.85 us, in eighths
 PHASES := 8.85u,9.0875u,9.325u,9.5625u,9.8u,10.0375u,10.275u,10.5125u
 
-.PHONY: all rtl osdi layout layout-png sim-typ test unit corners mc mc-split onset-rate onset-trim ring-op \
+.PHONY: all rtl osdi layout layout-png sim-typ test unit corners mc mc-split onset-rate onset-trim ring-op datasheet \
 	latency-phase crossings headroom sense-offset clean
 
 all: rtl osdi layout
@@ -90,3 +90,39 @@ sense-offset:
 
 clean:
 	rm -rf build
+
+# window counter testbench and reset test, in Icarus without signoff
+.PHONY: logic
+logic:
+	mkdir -p build/logic
+	$(PYTHON) tests/logic/cases.py build/logic/logic_cases.svh
+	iverilog -g2012 -Wall -I build/logic -o build/logic/hfs_counter_tb.vvp tests/logic/hfs_counter_tb.sv rtl/hfs_counter.sv
+	iverilog -g2012 -Wall -o build/logic/reset_test.vvp tests/logic/reset_test.sv rtl/hfs_counter.sv
+	cd build/logic && status=0; \
+		vvp -n hfs_counter_tb.vvp || status=1; \
+		vvp -n reset_test.vvp || status=1; \
+		exit $$status
+
+# window counter through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
+
+# model: block simulations and its transistor references at every corner, then the fit
+.PHONY: model
+model: osdi layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/model
+	$(PYTHON) model/collect.py build/model model/fit.json
+	$(PYTHON) model/hfs_model.py --fit model/fit.json
+
+# datasheet from the last signoff runs, the latency scan and the model
+# matplotlib comes from PyPI into a virtual environment under build/
+DATASHEET_RUN ?= $(shell git rev-parse --short HEAD)
+datasheet: build/venv/datasheet
+	build/venv/bin/python doc/datasheet.py --runs build/signoff --latency build/latency_phase \
+		--fit model/fit.json --run-name "$(DATASHEET_RUN)" --out doc
+
+build/venv/datasheet: doc/requirements.txt
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install --quiet -r doc/requirements.txt
+	touch $@

@@ -94,9 +94,22 @@ else
   let fine_start = run_time + 1u
   let fine_end = fine_start + (48 - fine_from) / fine_rate * 1u
   let arm_time = fine_start + settle / fine_rate * 1u
-  let coarse_amp = coarse_ua * 1u
   let fine_amp = fine_from * 1u
-  alter isense pwl = [ 0 0 3u 8u $&run_time $&coarse_amp $&fine_start $&fine_amp $&fine_end 48u ]
+  * The new ramp leaves the coarse one 20 ns after the stop, because a corner of the
+  * ramp at the stop time itself ended some runs on "timestep too small".
+  let hold_time = run_time + 20n
+  let hold_amp = (8 + approach_rate * (hold_time - 3u) * 1e6) * 1u
+  alter isense pwl = [ 0 0 3u 8u $&hold_time $&hold_amp $&fine_start $&fine_amp $&fine_end 48u ]
+
+  * 1 ns steps while the ring stops
+  * With 10 ns steps, 7 of 80 schematic samples at ss_cold stopped on "timestep too
+  * small" while the ring ran down during the fall (design notes, onset bench step limit).
+  alter vlimit dc = 1
+  let settled = fine_start + 0.5u
+  stop when time > $&settled
+  resume
+  delete all
+  alter vlimit dc = 0
   stop when time > $&arm_time
   resume
   delete all

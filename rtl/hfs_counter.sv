@@ -64,9 +64,11 @@ module hfs_counter (
     end
 
     // gate and ring clear
-    // The clear is high for the middle gap cycle only, after the first gray
-    // flop has taken the count, and is low for the last gap cycle so that
-    // the ring counter is released before the gate rises.
+    // The clear is high for the middle gap cycle only and low for the last,
+    // so that the ring counter is released before the gate rises. It rises on
+    // the edge at which the first gray flop takes the count, and reaches the
+    // ring flops only through its own flop and the release flop's reset, a
+    // path that the flow times for hold.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             gate <= 1'b0;

@@ -42,6 +42,8 @@ The onset bench first ran with a 10 ns step limit, since at tt it read 18.864 uA
 
 With the graded bleeders (see onset of the drawn ring) the ring starts by relaxation, not out of a balanced state, and the bench reads the same onset to within 0.005 uA at the five corners with the tran line's 10 ns before the first edge of ring_clk and 1 ns after it, as with 5 and 4 ns, and with reltol 1e-3 as with 1e-4; at 1e-4 and 4 ns a run took 34 to 49 s, at 1e-3 and 10 ns 16 to 25 s (onset corner runs, five at once on eight cores). The coarse pass now waits for the first fall of ring_clk after a rise, and the fine pass for an edge, since tap may rest high below the onset; the ring must make no edge in the microsecond before the fine ramp has risen by 1 uA, since after the coarse reading it runs on for up to 2.3 us while the sensed current falls behind the domain's 1 nF. In CI at commit ad10b32 one ff_cold mismatch sample stopped at 20.6 us on "timestep too small" at reltol 1e-3. With rshunt=1e12, which gives every node 1 pS to ground, it read 24.09 uA like the same sample at reltol 1e-4, and three other samples moved by under 0.001 uA at the same run time; the bench keeps reltol 1e-3 with rshunt (single runs of the CI samples).
 
+To fit the CI time, the coarse pass now ramps at 2 uA/us and the domain carries 100 pF instead of 1 nF, so the header current lags the fine ramp by about 0.02 uA instead of 0.18 uA and the ring stops soon after the fall to the fine start, which now lies 4.2 uA below the coarse reading. The reading fell by about 0.15 uA at every corner, the lag that the 1 nF bench had added. With 10 ns steps through the fall, 7 of 80 schematic samples at ss_cold (make mc-split) stopped on "timestep too small" while the ring ran down, with the trouble reported at en or trim0. A slower fall and rshunt=1e10 each cleared some of them and not others, and rshunt=1e10 moved the extracted onset by 0.08 uA. The bench now bounds the step at 1 ns from the coarse stop to 0.5 us after the fine start, and the 120 samples of make mc-split and the 200 of make mc ran without a failure.
+
 ## Reference temperature coefficient
 
 With rppd in series with rsil, the resistor's temperature coefficient was lower than the weak-inversion pair needs, and the reference current rose at 85 C. rsil alone, at about +3100 ppm/K, tracks the pair's PTAT voltage, so the reference uses rsil only.
@@ -69,6 +71,8 @@ In power-down the starve line is at vdda and the cascoded mirror is a stack of t
 ## Count of a slow ring
 
 The gate reaches the ring domain through a two-flop synchronizer on ring_clk, so a window starts counting up to two ring periods late and the count reads up to two low. The flag threshold of 4 is far below the count at 50 uA sensed (52 cycles at 50 uA at tt, from the freq bench, and 10 in the first window after the monitor bench's step), so the counter is left as the architecture gives it.
+
+The counter's testbench found the loss at 21 uA sensed at tt, where the model gives 3.76 MHz and floor(f T_gate) is 6, and the counter read 4 or 5. The ring counts from the second edge after the gate rises to the second edge after it falls, and the Gray count is taken one reference cycle after the fall, so a ring slower than 20 MHz loses the edges that come after the read. The model's count now takes the counting time as T_gate - max(0, 2/f - 100 ns), 1.168 us at 3.76 MHz, which gives 4, and the testbench holds the counter within one count of it. From 45 to 100 uA the ring runs above 19 MHz at every corner, so the loss there is under one count.
 
 ## Time reversal in the counter co-simulation
 
@@ -123,3 +127,7 @@ With the graded bleeders the onset bench found no operating point at ss_cold (gm
 ## Ring frozen at its balanced state
 
 Started from an operating point at 45 uA, with every node at the same voltage, the ring made no cycle in 3 us with a 10 ns step limit and 66 cycles with a 1 ns limit (make ring-op at tt). A simulation with a long step holds a ring that would run on silicon, so every ring bench starts from rest below the onset and ramps to its current, and every bench that must see the ring run uses a 1 ns limit.
+
+## Frequency along the freq bench's ramp
+
+The freq bench reads the ring frequency in 5 uA bins along a ramp of 10 uA/us, and the sense loop lags the ramp. At tt it reads 32.9 MHz at 50 uA, while the model bench's steady run of the whole circuit at 50 uA reads 38.2 MHz, so the bins sit at a current a few uA lower than their label. The freq rows, a lower bound at 50 uA and monotonic rise, hold with that offset, and the model is judged against the steady run. The loop's settling after a step has no bench of its own yet (pending list).
