@@ -117,10 +117,14 @@ model: osdi layout
 
 # datasheet from the last signoff runs, the latency scan and the model
 # matplotlib comes from PyPI into a virtual environment under build/
-DATASHEET_RUN ?= $(shell git rev-parse --short HEAD)
+DATASHEET_RUNS ?= build/signoff
+DATASHEET_RUN ?= at commit $(shell git rev-parse --short HEAD)
+DATASHEET_LATENCY ?= make latency-phase at commit $(shell git rev-parse --short HEAD)
+DATASHEET_MODEL ?= make model at commit $(shell git rev-parse --short HEAD)
 datasheet: build/venv/datasheet
-	build/venv/bin/python doc/datasheet.py --runs build/signoff --latency build/latency_phase \
-		--fit model/fit.json --run-name "$(DATASHEET_RUN)" --out doc
+	build/venv/bin/python doc/datasheet.py --runs $(DATASHEET_RUNS) --latency build/latency_phase \
+		--fit model/fit.json --run-name "$(DATASHEET_RUN)" --latency-name "$(DATASHEET_LATENCY)" \
+		--model-name "$(DATASHEET_MODEL)" --out doc
 
 build/venv/datasheet: doc/requirements.txt
 	$(PYTHON) -m venv build/venv

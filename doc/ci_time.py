@@ -9,18 +9,27 @@ class RunTimeError(Exception):
 
 
 def run_seconds(folder):
-    """Time of one run, from the deck that signoff writes to the end of its log."""
-    deck = folder / "run.sp"
-    log = folder / "run.log"
+    """Time of one run, from the deck or command line that signoff writes to the end of its log."""
+    command = (folder / "command.log").is_file()
+    log = folder / ("command.log" if command else "run.log")
     if not log.is_file():
         raise RunTimeError(f"{folder}: no run.log")
-    start_file = deck if deck.is_file() else folder / "run.log.cmd"
-    if not start_file.is_file():
-        raise RunTimeError(f"{folder}: neither run.sp nor run.log.cmd")
+    starts = ["command.log.cmd"] if command else ["run.sp", "run.log.cmd"]
+    start_file = next((folder / name for name in starts if (folder / name).is_file()), None)
+    if start_file is None:
+        raise RunTimeError(f"{folder}: none of {', '.join(starts)}")
     seconds = log.stat().st_mtime - start_file.stat().st_mtime
     if seconds < 0:
         raise RunTimeError(f"{folder}: run.log is older than its deck")
     return seconds
+
+
+def run_folders(spec):
+    """Folders of the runs below spec/BENCH: a deck's run.log or a command's command.log."""
+    logs = list(spec.glob("*/**/run.log")) + list(spec.glob("*/**/command.log"))
+    folders = sorted({log.parent for log in logs})
+    return [folder for folder in folders
+            if not any(other != folder and other in folder.parents for other in folders)]
 
 
 def bench_runs(config_dir):
@@ -30,12 +39,13 @@ def bench_runs(config_dir):
     if not spec.is_dir():
         raise RunTimeError(f"{config_dir}: no spec folder")
     groups = {}
-    for log in sorted(spec.glob("*/**/run.log")):
-        bench = log.relative_to(spec).parts[0]
-        groups.setdefault(bench, []).append(run_seconds(log.parent))
-    for log in sorted((config_dir / "faults").glob("*/run/spec/*/**/run.log")):
-        fault = log.relative_to(config_dir / "faults").parts[0]
-        groups.setdefault(f"{fault} (fault)", []).append(run_seconds(log.parent))
+    for folder in run_folders(spec):
+        bench = folder.relative_to(spec).parts[0]
+        groups.setdefault(bench, []).append(run_seconds(folder))
+    for fault_spec in sorted((config_dir / "faults").glob("*/run/spec")):
+        fault = fault_spec.relative_to(config_dir / "faults").parts[0]
+        for folder in run_folders(fault_spec):
+            groups.setdefault(f"{fault} (fault)", []).append(run_seconds(folder))
     if not groups:
         raise RunTimeError(f"{config_dir}: no runs")
     return groups

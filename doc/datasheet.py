@@ -19,6 +19,20 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 FREQ_BINS_UA = [45 + 5 * index for index in range(11)]
 VIEWS = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
 
+# rows whose benches leave the drawn core out, or are not transistor simulations
+ROW_VIEWS = {
+    "bias_startup": "schematic",
+    "bypass_drop": "schematic",
+    "model_onset": "model against the extracted core",
+    "model_freq": "model against the extracted core",
+    "count_error": "model",
+    "logic_bench": "RTL",
+    "logic_reset": "RTL",
+    "flow_violations": "routed counter",
+    "flow_setup": "routed counter",
+    "flow_hold": "routed counter",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -129,6 +143,16 @@ def samples_at(figures, corner):
 
 # results table
 
+def view(config, name, netlist):
+    """The netlist of a row: in the whole monitor's configuration the drawn core is
+    always extracted, while signoff names a run with any schematic block schematic."""
+    if name in ROW_VIEWS:
+        return ROW_VIEWS[name]
+    if config == "hardfaultsense":
+        return "extracted core"
+    return VIEWS.get(netlist, netlist)
+
+
 def results(run_dirs, specs):
     lines = []
     for config, run_dir in run_dirs.items():
@@ -139,12 +163,14 @@ def results(run_dirs, specs):
                 raise DatasheetError(f"{config}: row {name} has no limit")
             entries = [entry for entry in values if entry["row"] == name]
             entry = worst(entries, spec)
+            where = entry["where"]
+            if len(entries) > 1 and len({item["value"] for item in entries}) == 1:
+                where = "every corner"
             status = "met" if margin(entry["value"], spec) >= 0 else "unmet"
             if spec.get("stretch"):
                 status += ", stretch"
             lines.append((spec.get("about", name), limit_text(spec), f"{entry['value']:.4g}",
-                          entry["unit"], entry["where"], VIEWS.get(entry["netlist"], entry["netlist"]),
-                          status))
+                          entry["unit"], where, view(config, name, entry["netlist"]), status))
     return lines
 
 
@@ -267,6 +293,7 @@ def write(arguments):
         budget=table(["Term", "Source", "uA"], budget),
         samples=count, mean=mean, sigma=sigma,
         latency=worst_latency[0], latency_corner=worst_latency[1],
+        latency_run=arguments.latency_name, model_run=arguments.model_name,
     )
     (out / "datasheet.md").write_text(text)
 
@@ -308,13 +335,23 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 
 ## Results
 
-Every figure below comes from the signoff run {run}, at the five corners of the process, supply and temperature table of the README. The view says which netlist made it: the extracted core (hfs_sense and hfs_ring from the capacitance-only extraction of their layout, the other blocks from their schematics), the schematic, or the model. The onset rows take 40 mismatch samples at each corner. Rows marked unmet stand on the project's pending list.
+Every figure below comes from the signoff run {run}, at these five corners.
+
+| Corner | Process | vdd | Temperature | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typ |
+| ss_cold | ss | 1.08 V | -40 C | wcs |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ff_cold | ff | 1.32 V | -40 C | bcs |
+| ff_hot | ff | 1.32 V | 85 C | bcs |
+
+The view says which netlist made it: the extracted core (hfs_sense and hfs_ring from the capacitance-only extraction of their layout, the other blocks from their schematics), the schematic of a bench without the core, the model, the RTL or the routed counter. The onset rows take 40 mismatch samples at each corner. Rows marked unmet stand on the project's pending list.
 
 {results}
 
 ## Onset budget
 
-The model takes its parameters from block simulations at each corner (make model). The mismatch terms are the onset sigma at ss_cold over 40 samples with mismatch on one block alone (make mc-split) and on the whole circuit (the signoff run). At ss_cold the run gave {samples} samples with a mean of {mean:.2f} uA and a sigma of {sigma:.2f} uA.
+The model takes its parameters from block simulations at each corner ({model_run}). The mismatch terms are the onset sigma at ss_cold over 40 samples with mismatch on one block alone (make mc-split) and on the whole circuit (the signoff run). At ss_cold the run gave {samples} samples with a mean of {mean:.2f} uA and a sigma of {sigma:.2f} uA.
 
 {budget}
 
@@ -322,7 +359,7 @@ The model takes its parameters from block simulations at each corner (make model
 
 ## Frequency and count
 
-The lines are the model, fitted from the ring alone at each corner, and the points the whole circuit's freq bench in 5 uA bins. The count is the model's floor of frequency times the 1.6 us gate, with a band of the model's count error, which adds one count of quantization to a jitter estimate from per-stage .noise. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The points at 100 uA are the hard-short bench's count in the window before the short.
+The lines are the model ({model_run}), fitted from the ring alone at each corner, and the points the whole circuit's freq bench in 5 uA bins of the signoff run. The freq bench reads its bins along a ramp of 10 uA/us, which the sense loop lags, so its points sit a few uA to the right of a steady reading; the model is judged against a steady run at 50 uA, within the model_freq figure above. The count is the model's floor of frequency times the counting time, which is the 1.6 us gate for a ring above 20 MHz and shorter below it, since the gate reaches the ring through a two-flop synchronizer and the count is taken one reference cycle after the gate falls. Its band is the model's count error, one count of quantization and a jitter estimate from per-stage .noise. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The points at 100 uA are the hard-short bench's count in the window before the short.
 
 ![frequency against sensed current](datasheet_frequency.png)
 
@@ -330,7 +367,7 @@ The lines are the model, fitted from the ring alone at each corner, and the poin
 
 ## Flag latency
 
-A step from 4 to 50 uA at eight phases of the window (make latency-phase, transistors). The worst latency, {latency:.2f} us at {latency_corner}, comes with a step just before a gate closes, where the partial window ends short of the threshold. The monitor bench of the signoff run steps at that phase.
+A step from 4 to 50 uA at eight phases of the window ({latency_run}, extracted core). The worst latency, {latency:.2f} us at {latency_corner}, comes with a step just before a gate closes, where the partial window ends short of the threshold. The monitor bench of the signoff run steps at that phase.
 
 ![flag latency against step phase](datasheet_latency.png)
 
@@ -350,6 +387,8 @@ def main():
     parser.add_argument("--latency", default="build/latency_phase", help="make latency-phase run")
     parser.add_argument("--fit", default="model/fit.json")
     parser.add_argument("--run-name", required=True, help="name of the run, for the text")
+    parser.add_argument("--latency-name", required=True, help="name of the latency run, for the text")
+    parser.add_argument("--model-name", required=True, help="name of the model run, for the text")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     try:

@@ -45,13 +45,13 @@ Findings on the plan
      - medium
      - Fast ramp to 8 uA, then 0.2 uA/us, stated in the onset bench.
      - make onset-rate (onset bench at tt at 0.2 and 0.05 uA/us).
-     - 16.74 uA at 0.2 uA/us and 16.33 uA at 0.05 uA/us, a difference of 0.41 uA (make onset-rate at tt). An earlier revision read 0.54 uA. The comparison against the model waits for the model, which is on the pending list.
+     - On the extracted core at commit c680005, 19.72 against 19.56 uA at tt, 17.56 against 17.44 uA at ss_cold and 23.49 against 23.36 uA at ff_hot, within 0.16 uA (make onset-rate). The model's onset from block simulations lies 0.6 to 1.9% under the bench's reading at 0.2 uA/us at every corner (make model), about 0.1 to 0.45 uA, the order of what the ramp adds.
    * - 6
      - Ring count never cleared when the ring stops, so a stopped ring republishes its last count.
      - high
      - The reference domain clears the ring counter asynchronously after each read, with the release synchronized to ring_clk, and en holds it cleared.
      - logic testbench (ring_clk stopping in mid-window, at 1 MHz and at the clamp, en falling in mid-window).
-     - Not run yet: the logic testbench is not built, and stands on the pending list. No analog bench stops the ring in mid-window.
+     - Every case passes: windows after the ring stops in mid-window at 1 MHz and at the clamp read 0 with flag 0, and no stale count is published after en falls in mid-window and rises again (logic bench at tt, 0 failures). No analog bench stops the ring in mid-window.
    * - 7
      - Ring frozen at its balanced state when a run starts from an operating point above the onset with a long time step.
      - medium
@@ -191,9 +191,9 @@ The landing of the whole monitor at every corner was reviewed against the specif
    * - 2
      - CI summed 241.6 CPU minutes, and a 2-core machine would pass its 120-minute limit.
      - high
-     - Onset bench of two passes in one run, with a bench-side step-limit element and, on the graded ring, the tran line's 10 ns up to the first edge of ring_clk and reltol 1e-3; hard-short and freq benches shortened (design notes).
+     - Onset bench of two passes in one run, with a bench-side step-limit element, the tran line's 10 ns up to the first edge of ring_clk and reltol 1e-3, a coarse pass at 2 uA/us behind 100 pF; the loop bench on the sense stage alone; 10 ns steps while the ring rests in the other ring benches; shorter clamp, headroom and current windows (doc/attempts/ci_time.md).
      - CI time table below, from the run folders of CI; make onset-rate.
-     - CI summed 204.8 CPU minutes over its runs, against 150: still missed, on the pending list (ci_time). The onset bench met its 15 s a run on average (61.8 minutes for 200 runs, longest 32 s); the hard-short bench (673 s longest), freq (372 s), monitor (409 s) and loop and current benches did not, since the graded ring runs faster and carries more cycles. See CI time below. The onset at 0.2 uA/us against 0.05 uA/us reads 19.87 against 19.60 uA at tt, 17.70 against 17.47 uA at ss_cold and 23.64 against 23.40 uA at ff_hot, within 0.27 uA (make onset-rate, extracted core).
+     - CI at commit e15ac8b summed 137.4 CPU minutes over its runs, with the model, the logic and flow benches and three faults, against 150 (204.8 at commit 868edf6, before the attempts). The onset bench took 45.9 minutes for 200 runs, longest 18 s. The hard-short bench (474 s longest), freq (209 s) and monitor (252 s) stay over their shares of the plan, and the total holds. The onset at 0.2 uA/us against 0.05 uA/us reads 19.72 against 19.56 uA at tt, 17.56 against 17.44 uA at ss_cold and 23.49 against 23.36 uA at ff_hot, within 0.16 uA (make onset-rate, extracted core).
    * - 3
      - Systematic copy offset of +10.9% at 20 uA (tt) and +17.3% (ff_hot) put the untrimmed onset near 16.7 uA at tt and spread the corner means from 14 to 21 uA.
      - high
@@ -292,25 +292,77 @@ The replica clamp, the cascoded copy mirror with its linear trim, the release si
 Sigma budget
 ------------
 
-make mc-split ran the onset at ss_cold over 40 samples with mismatch on one block at a time, from the schematic, on the ring before the graded bleeders: 0.38 uA with hfs_bias alone and 1.05 uA with hfs_sense alone. The split has not been rerun on the graded ring; with every block's mismatch on, the sigma at ss_cold is 1.55 uA (CI).
+make mc-split ran the onset at ss_cold over 40 samples with mismatch on one block at a time, from the schematic, at commit c680005 with the onset bench's step-limited fall: 0.387 uA with hfs_bias alone, 1.047 uA with hfs_sense alone and 0.418 uA with hfs_ring alone, 1.19 uA in root sum square. With every block's mismatch on, the extracted core reads 1.55 uA (make mc, the same samples as CI), so the extraction adds about 0.99 uA in root sum square. The OTA offset against the header is the largest term. make model prints this budget with the reference spread over the corners and the supply term, which is under 0.2 uA.
 
 Crossings
 ---------
 
-make crossings ran the ring, freq, loop, startup and monitor benches on the schematic of commit 771cac3 (bleeders graded at 0.6 to 0.8, iref 2 uA) at ss with 1.32 V and ff with 1.08 V at both temperatures, and at -40 C and 1.08 V with ss transistors and bcs passives (ss_fast_passives) and at 85 C and 1.32 V with ff transistors and wcs passives (ff_slow_passives). Every row held at every crossing:
+make crossings ran the ring, freq, loop, startup and monitor benches on the schematic of commit e15ac8b (bleeders graded at 0.7 to 0.9, the benches of the CI run) at ss with 1.32 V and ff with 1.08 V at both temperatures, and at -40 C and 1.08 V with ss transistors and bcs passives (ss_fast_passives) and at 85 C and 1.32 V with ff transistors and wcs passives (ff_slow_passives). Every row held at every crossing:
 
-- ring: 0 cycles at 8 uA, 53 (ff_low_hot) to 108 (ss_high_cold) cycles at 45 uA;
-- freq: f50 28.2 (ff_low_hot) to 58.4 MHz (ss_high_cold), monotonic, clamp frequency at most 375 MHz (ff_low_cold);
+- ring: 0 cycles at 8 uA, 44 (ff_low_hot) to 90 (ss_high_cold) cycles at 45 uA, copy mirror at least 208 mV inside its cascode at 100 uA;
+- freq: f50 23.9 (ff_low_hot) to 49.2 MHz (ss_high_cold), monotonic, clamp frequency at most 357.8 MHz (ff_low_cold);
 - loop: phase margin 57.0 (ss_fast_passives) to 65.1 degrees (ss_high_hot);
 - startup: reference settled in 0.20 to 0.85 us;
 - monitor: latency 2.14 us at the 10.5125 us step, no false flag, flag at enable 1.
 
-The copy error at 4 uA reads 30.8 to 70.9% there, as at the five corners (pending).
+The copy error at 4 uA reads 30.8 to 70.8% there, as at the five corners (pending). The clamp frequency at ff_low_cold, 357.8 MHz, lies above the 303.5 MHz at which the flow times ring_clk (the fast corners' clamp plus 20%). The routed counter's setup slack of 0.839 ns at 3.295 ns leaves a period of 2.46 ns at the slow Liberty corner, so setup holds there too, and the pulse widths at that crossing were not measured (pending list, clamp_transient).
+
+Review of the model, the counter's testbench and the flow
+---------------------------------------------------------
+
+The model, the window counter's testbench and reset test, and the counter's run through the stock flow were reviewed with the specification, the plan and the RTL. Findings 1 and 2 came from the testbench and the flow themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - At 21 uA sensed (3.76 MHz at tt) the counter read 4 or 5 where floor(f T_gate) is 6. The ring counts from the second edge after the gate rises to the second edge after it falls, and the Gray count is taken one reference cycle after the fall, so a ring under 20 MHz loses the edges after the read.
+     - medium
+     - The counter is kept, since the threshold of 4 lies far below the count at 45 uA (30 at ff_hot). The model's count takes the counting time as T_gate - max(0, 2/f - 100 ns), and the datasheet states it.
+     - logic bench (21 uA case), model unit tests.
+     - logic.failures 0 with the model's count law; 4 misses against floor(f T_gate) before it (logic bench at tt).
+   * - 2
+     - The first Gray flop samples the ring count on the same clk_ref edge that raises ring_clear, so the sample holds only because the clear reaches the ring flops through a flop and the release flop's reset.
+     - medium
+     - None in the RTL. The flow script times the paths through the reset pins for hold, and the RTL comment says so.
+     - flow bench (hold through the reset pins at the fast corner).
+     - 0.495 ns of hold slack on that path (flow run, routed design).
+   * - 3
+     - The Gray count's eight bits cross into clk_ref with no bound on their skew, since the clock groups are asynchronous.
+     - low
+     - None yet. The routed spread is read from the layout.
+     - flow run, outside CI.
+     - 0.13 ns of spread at the slow corner against a 3.3 ns ring period, not enforced by a constraint (pending list, gray_skew).
+   * - 4
+     - The freq bench reads its bins along a 10 uA/us ramp, which the sense loop lags, so f50 reads 32.9 MHz at tt against 38.2 MHz from a steady 50 uA run.
+     - low
+     - The model is judged against the steady run in the model bench. The freq rows hold with the offset.
+     - model bench at every corner.
+     - Model frequency within 1.2% of the steady run at every corner (make model at commit e15ac8b). The loop's settling after a step is not measured by a bench (pending list, loop_settling).
+   * - 5
+     - The onset bench with 100 pF of decap stopped on "timestep too small" in 7 of 80 schematic samples at ss_cold, while the ring ran down during the fall to the fine ramp at 10 ns steps.
+     - high
+     - A 1 ns step bound from the coarse stop to 0.5 us after the fine start.
+     - make mc-split (120 runs) and make mc (200 runs).
+     - No failed run in 320 (make mc-split and make mc at commit c680005 with the change).
+   * - 6
+     - The model's count error read 2.13 to 2.19 LSB against the 2 LSB stretch row while it counted the synchronizer's loss as a second count of quantization.
+     - low
+     - The loss is in the model's count law (finding 1), so the quantization is the window edge's one count.
+     - model bench (count_error, stretch).
+     - 1.13 to 1.19 LSB with the jitter estimate (make model at commit e15ac8b).
 
 CI time
 -------
 
-The full ``signoff run`` of .ci/run on a clean clone at commit 868edf6, with an empty HOME, took about 34 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, so a run's CPU time is taken as the time from its run.sp to its run.log in the run folders, with eight runs at once. Over all runs of the three configurations that is 204.8 CPU minutes, against the budget of 150 in the plan's CI line; the DRC, LVS and extraction of the two drawn blocks add 19 s. On a 2-core machine this is about 102 minutes of runs, inside the 120-minute limit but with little room, and the budget stands on the pending list (ci_time).
+The full ``signoff run`` of .ci/run on a clean clone at commit e15ac8b, with an empty HOME, took 24 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense, with the copy error its only open row, and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, or one command whose simulations run one after another, so a run's CPU time is taken as the time from its deck or command line to the end of its log in the run folders (doc/ci_time.py), with eight runs at once. Over all runs of the three configurations that is 137.4 CPU minutes, against the budget of 150 in the plan's CI line; ``time`` over the whole of .ci/run, with the build and the unit tests, read 136.6 minutes of user and 1.0 of system time. On a 2-core machine the runs take about 69 minutes. The DRC, LVS and extraction of the two drawn blocks add about 15 s.
 
 .. list-table::
    :header-rows: 1
@@ -322,73 +374,103 @@ The full ``signoff run`` of .ci/run on a clean clone at commit 868edf6, with an 
      - Budget of the plan (CPU minutes)
    * - onset
      - 200
-     - 61.8
-     - 32
+     - 45.9
+     - 18
      - 50, for 200 runs of 15 s
    * - hardshort
      - 5
-     - 39.5
-     - 673
+     - 28.3
+     - 474
      - 10, 5 runs of 2 min
    * - monitor
      - 5
-     - 28.4
-     - 409
+     - 17.0
+     - 252
      - 15, 5 runs of 3 min
    * - freq
      - 5
-     - 22.2
-     - 372
+     - 13.7
+     - 209
      - 10, 5 runs of 2 min
-   * - loop
+   * - model
      - 5
-     - 13.3
-     - 184
-     - (in the 12 above)
-   * - current
+     - 7.3
+     - 98
+     - 15, 5 runs of 3 min
+   * - trim_bits_swapped (fault)
      - 5
-     - 12.6
-     - 187
-     - (in the 12 above)
+     - 6.8
+     - 92
+     - 10, faults aimed at short benches
    * - ring
      - 5
-     - 9.8
-     - 142
+     - 4.9
+     - 66
      - 12, with header, loop, startup, bypass and current
-   * - ring_drawn (hfs_ring)
-     - 5
-     - 6.5
-     - 91
-     - 10, with DRC, LVS and extraction
    * - domain
      - 1
-     - 6.4
-     - 386
+     - 4.0
+     - 238
      - 6
+   * - current
+     - 5
+     - 3.1
+     - 47
+     - (in the 12 above)
+   * - ring_drawn (hfs_ring)
+     - 5
+     - 2.3
+     - 32
+     - 10, with DRC, LVS and extraction
    * - startup_kick_on_run (fault)
      - 5
-     - 3.3
-     - 43
-     - 10, faults aimed at short benches
+     - 1.5
+     - 19
+     - (in the 10 of faults)
+   * - flow
+     - 1
+     - 1.1
+     - 63
+     - 12, with the logic bench
+   * - loop
+     - 5
+     - 1.0
+     - 12
+     - (in the 12 above)
    * - header
      - 1
-     - 0.6
-     - 39
+     - 0.4
+     - 24
      - (in the 12 above)
-   * - header_drawn (hfs_sense)
-     - 1
-     - 0.1
-     - 7
-     - (in the 10 above)
    * - startup
      - 5
      - 0.1
      - 1
      - (in the 12 above)
+   * - header_drawn (hfs_sense)
+     - 1
+     - 0.0
+     - 3
+     - (in the 10 of the drawn blocks)
    * - bypass
      - 5
      - 0.0
-     - 1
+     - 0
      - (in the 12 above)
+   * - flag_compare_strict (fault)
+     - 1
+     - 0.0
+     - 0
+     - (in the 10 of faults)
+   * - logic
+     - 1
+     - 0.0
+     - 0
+     - (in the 12 of logic and flow)
+   * - total
+     - 266
+     - 137.4
+     - (sum)
+     - 150
 
-The onset bench now meets its budget. The benches that run the ring at 50 to 100 uA and at the clamp for many microseconds (hardshort, monitor, freq) carry more cycles since the graded bleeders made the ring faster, and they are the remaining lever: each needs a shorter run at the clamp, which was not done in this revision.
+The hard-short, monitor and freq benches stay over their shares, because the graded ring runs faster than the plan's and every ring_clk edge is an event of the co-simulated counter, which cuts the time step (doc/attempts/ci_time.md). The onset, loop and current benches and the model make up the difference.

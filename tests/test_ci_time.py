@@ -8,12 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
 import ci_time  # noqa: E402
 
 
-def make_run(folder, start, end, deck="run.sp"):
+def make_run(folder, start, end, deck="run.sp", log="run.log"):
     folder.mkdir(parents=True)
     (folder / deck).write_text("deck\n")
-    (folder / "run.log").write_text("log\n")
+    (folder / log).write_text("log\n")
     os.utime(folder / deck, (start, start))
-    os.utime(folder / "run.log", (end, end))
+    os.utime(folder / log, (end, end))
 
 
 class CiTimeTest(unittest.TestCase):
@@ -25,15 +25,21 @@ class CiTimeTest(unittest.TestCase):
             make_run(config / "spec/hardshort/ff_cold", 1000, 1673)
             make_run(config / "spec/logic/tt", 1000, 1003, deck="run.log.cmd")
             make_run(config / "faults/kick/run/spec/ring/tt", 1000, 1040)
+            make_run(config / "spec/model/tt", 1000, 1081, deck="command.log.cmd", log="command.log")
+            (config / "spec/model/tt/onset_reference.log").write_text("inner\n")
+            make_run(config / "spec/flow/tt", 1000, 1064, deck="command.log.cmd", log="command.log")
+            make_run(config / "spec/flow/tt/flow/logs", 1000, 1010)
             groups = ci_time.bench_runs(config)
             self.assertEqual(sorted(groups["onset"]), [12, 20])
             self.assertEqual(groups["hardshort"], [673])
             self.assertEqual(groups["logic"], [3])
             self.assertEqual(groups["kick (fault)"], [40])
+            self.assertEqual(groups["model"], [81])
+            self.assertEqual(groups["flow"], [64])
             rows = ci_time.table([config])
             self.assertEqual(rows[0][0], "hardshort")
             self.assertAlmostEqual(rows[0][2], 673 / 60)
-            self.assertEqual(rows[1][0], "kick (fault)")
+            self.assertEqual([row[0] for row in rows[1:4]], ["model", "flow", "kick (fault)"])
 
     def test_longest_in_both_orders(self):
         for times in ([12, 32], [32, 12]):

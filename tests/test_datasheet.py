@@ -64,6 +64,17 @@ class WorstTest(unittest.TestCase):
             datasheet.worst([], {"name": "f", "min": 10})
 
 
+class ViewTest(unittest.TestCase):
+    def test_core_rows_of_the_whole_monitor_are_extracted(self):
+        self.assertEqual(datasheet.view("hardfaultsense", "freq_50u", "schematic"), "extracted core")
+        self.assertEqual(datasheet.view("hfs_ring", "freq_50u_drawn", "layout"), "extracted core")
+
+    def test_rows_without_the_core(self):
+        self.assertEqual(datasheet.view("hardfaultsense", "bias_startup", "schematic"), "schematic")
+        self.assertEqual(datasheet.view("hardfaultsense", "logic_bench", "configured"), "RTL")
+        self.assertEqual(datasheet.view("hardfaultsense", "count_error", "schematic"), "model")
+
+
 class RunFolderTest(unittest.TestCase):
     def make_run(self, folder, logs):
         for relative, text in logs.items():

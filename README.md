@@ -51,8 +51,13 @@ vdd and vdda are separate pins so that the sensed copy, which flows from vdd thr
 | hfs_squarer | analog/hfs_squarer.spice | self-biased, current-limited first inverter fed from an rppd replica, with twice the pull-down limit of the pull-up, then an inverter and a buffer |
 | hfs_analog | analog/hfs_analog.spice | top netlist of the five blocks, included by the testbenches |
 | hfs_counter | rtl/hfs_counter.sv | window counter: 16-cycle gate, 3-cycle gap, Gray ring counter with asynchronous clear, en synchronizer, 32-cycle hold-off, saturation at 255 |
+| model | model/hfs_model.py | copy, onset, ring frequency with the clamp, count and count error, with parameters fitted per corner from the block simulations of model/model_bench.py (model/fit.json, written by make model) |
+| counter testbench | tests/logic/ | self-checking testbench around the model, Icarus reset test, and the runner of the logic bench |
+| counter flow | flow/ | the ihp-sg13g2 stock OpenROAD flow on hfs_counter (config.mk, hfs_counter.sdc) and the timing of the routed design at the slow and fast corners (run_flow.py) |
 
-In normal operation en is low. The bypass carries the domain, every analog block is powered down with its nodes at a rail, and flag and valid are low. When en rises, the bypass opens and the reference starts. The ring is held static for 2.0 to 2.7 us while the sense loop settles, and for 32 reference cycles no count is published. Windows then run back to back, and a new count and flag appear every 1.9 us. Stage 4's bleeder carries iref, 2 uA, and the other four carry 0.7 to 0.9 of it, graded so that as the copy rises tap rises alone at 0.7 of the onset, then out2 at 0.8, and the ring rests at logic levels with tap high. It runs once the copy passes stage 4's bleeder, with tap at full swing from the first cycle, so the untrimmed onset is ten times iref: 19.87 uA at tt on the extracted core. The trim sets the width of the lower copy diode, 19 fixed units and 0 to 15 switched against 27 units of mirror, so each code moves the onset by 1/27 of the untrimmed onset, and the onset rises with the code.
+In normal operation en is low. The bypass carries the domain, every analog block is powered down with its nodes at a rail, and flag and valid are low. When en rises, the bypass opens and the reference starts. The ring is held static for 2.0 to 2.7 us while the sense loop settles, and for 32 reference cycles no count is published. Windows then run back to back, and a new count and flag appear every 1.9 us. Stage 4's bleeder carries iref, 2 uA, and the other four carry 0.7 to 0.9 of it, graded so that as the copy rises tap rises alone at 0.7 of the onset, then out2 at 0.8, and the ring rests at logic levels with tap high. It runs once the copy passes stage 4's bleeder, with tap at full swing from the first cycle, so the untrimmed onset is ten times iref: 19.72 uA at tt on the extracted core (onset bench, nominal). The trim sets the width of the lower copy diode, 19 fixed units and 0 to 15 switched against 27 units of mirror, so each code moves the onset by 1/27 of the untrimmed onset, and the onset rises with the code.
+
+The window counter counts ring_clk from the second edge after the gate rises to the second edge after it falls, through the gate's two-flop synchronizer, and takes the Gray count into the reference domain one reference cycle after the gate falls. A ring faster than 20 MHz is counted over the whole 1.6 us, and a slower one loses the edges that come after the read, up to two: the count is floor(f T) with T = 1.6 us - max(0, 2/f - 100 ns), within one count. From 45 to 100 uA sensed the ring runs above 19 MHz at every corner.
 
 A hard short in the domain drives the header to its full current and the OTA saturates. Once the ring current passes 8.5 times iclp, a replica of the starve diode charges the clamp node and the shunt takes the rest of the copy from icopy, so the ring runs at its clamped frequency and the flag is raised with a count no lower than at 100 uA.
 
@@ -75,34 +80,43 @@ layout/hfs_sense.py and layout/hfs_ring.py are short KLayout scripts that place 
 
 ## Results
 
-The figures below come from the full `signoff run` of .ci/run on a clean clone at commit 868edf6, at the five corners of the table further down. hfs_sense and hfs_ring are simulated from the capacitance-only extraction of their layout (extracted core), and hfs_bias, hfs_squarer and hfs_ctrl from their schematics with estimated wire loads. No figure comes from a model yet.
+The figures below come from the full `signoff run` of .ci/run on a clean clone at commit e15ac8b, at the five corners of the table further down, and are the datasheet's (doc/datasheet.md), figure for figure. The view names the netlist: "extracted core" means hfs_sense and hfs_ring from the capacitance-only extraction of their layout with hfs_bias, hfs_squarer and hfs_ctrl from their schematics with estimated wire loads, "schematic" a bench without the core, "model" the Python model fitted from block simulations of the extracted core, "RTL" the counter in Icarus and "routed counter" the counter after the stock flow.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Ring static with 8 uA sensed (cycles in 2 us) | at most 0 | 0 | every corner |
-| Ring oscillating with 45 uA sensed (cycles in 2 us) | at least 4 | 36 | ff_hot |
-| Onset sigma, 40 mismatch samples | at most 2 uA | 1.55 uA | ss_cold |
-| Onset mean -3 sigma and +3 sigma, 40 samples | 8 to 40 uA | 13.18 to 29.25 uA | ss_cold, ff_cold |
-| Ring frequency at 50 uA | at least 10 MHz | 19.75 MHz | ff_hot |
-| Frequency monotonic from 45 to 100 uA | 1 | 1 | every corner |
-| Header drop at 100 uA | at most 150 mV | 122.0 mV | ss_hot |
-| Flag latency after a 4 to 50 uA step, at the worst window phase | at most 5 us | 4.04 us | ss_hot |
-| Windows flagged at 4 uA | 0 | 0 | every corner |
-| Flag, bench domain with its stuck-on NMOS | 1 | 1 | tt |
-| Flag, bench domain without a fault | 0 | 0 | tt |
-| Own analog current at 50 uA sensed | at most 60 uA | 43.9 uA | tt |
-| Sense loop phase margin, 4 to 100 uA | at least 45 deg | 57.6 deg | ff_cold |
-| Reference start-up after a 1 us ramp | at most 2 us | 0.98 us | ss_cold |
-| Flag under a 100 Ohm hard short (own row) | 1 | 1 | every corner |
-| Count under the short less the count at 100 uA (own row) | at least 0 | 81 | ss_cold |
-| Copy error, 4 to 100 uA (own row) | at most 2% | 73.4% | ff_hot, 4 uA (unmet, pending) |
-| Bypass drop at 2 mA, en low (own row) | at most 30 mV | 25.9 mV | ss_hot |
-| Flag when en rises onto a 50 uA fault behind 1 nF (own row) | 1 | 1 | every corner |
-| Analog current with en low, trim 0 and 15 (own row) | at most 100 nA | 51.5 nA | ff_hot |
-| Drawn ring alone at a 5 uA copy (hfs_ring) | at least 10 MHz | 24.26 MHz | ff_hot |
-| Drawn sense stage, header drop at 100 uA (hfs_sense) | at most 150 mV | 122.0 mV | ss_hot |
+| Row | Limit | Worst | Unit | Where | View | Status |
+|---|---|---|---|---|---|---|
+| Ring static with 8 uA sensed: full-swing cycles at the squarer in 2 us | at most 0 | 0 | cycles | every corner | extracted core | met |
+| Ring oscillating with 45 uA sensed: full-swing cycles at the squarer in 2 us | at least 4 | 36 | cycles | ff_hot | extracted core | met |
+| Onset sigma over 40 mismatch samples, slow, 1.08 V, -40 C | at most 2 | 1.55 | uA | ss_cold, sigma of 40 samples | extracted core | met |
+| Onset sigma, stretch goal | at most 1 | 1.55 | uA | ss_cold, sigma of 40 samples | extracted core | unmet, stretch |
+| Onset mean plus or minus 3 sigma over 40 mismatch samples, at every corner | 8 to 40 | 13.04 | uA | ss_cold, 3sigma of 40 samples | extracted core | met |
+| Ring frequency with 50 uA sensed | at least 10 | 19.71 | MHz | ff_hot | extracted core | met |
+| Ring frequency monotonic from 45 to 100 uA sensed | at least 1 | 1 | flag | every corner | extracted core | met |
+| Header drop with 100 uA through it | at most 150 | 122 | mV | ss_hot | extracted core | met |
+| Fault flag valid after a sensed step from 4 to 50 uA, after a 1 us supply ramp | at most 5 | 4.04 | us | ss_hot | extracted core | met |
+| Windows flagged at 4 uA sensed, after start-up and before the step | at most 0 | 0 | windows | every corner | extracted core | met |
+| Flag with the bench domain and its stuck-on NMOS | at least 1 | 1 | flag | tt | extracted core | met |
+| Flag with the bench domain and no fault | at most 0 | 0 | flag | tt | extracted core | met |
+| Monitor analog supply current with 50 uA sensed, sensed copy excluded | at most 60 | 44.27 | uA | tt | extracted core | met |
+| Sense loop phase margin, worst over 4 to 100 uA sensed | at least 45 | 57.64 | deg | ff_cold | extracted core | met |
+| Reference current within 5% of final after the end of a 1 us supply ramp | at most 2 | 0.978 | us | ss_cold | schematic | met |
+| Model onset against the transistors | at most 10 | 1.95 | % | ff_hot | model against the extracted core | met |
+| Model frequency with 50 uA sensed against the transistors | at most 10 | 1.181 | % | ff_hot | model against the extracted core | met |
+| Count error from 45 to 100 uA sensed, quantization and jitter estimate, on the model | at most 2 | 1.192 | LSB | ff_cold | model | met, stretch |
+| Self-checking window counter bench around the model | at most 0 | 0 | failures | tt | RTL | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | RTL | met |
+| Routing and DRC violations of the window counter in the stock flow | at most 0 | 0 | violations | tt | routed counter | met |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 | 0.839 | ns | tt | routed counter | met |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.125 | ns | tt | routed counter | met |
+| Flag with vdd_dom shorted to vss through 100 Ohm | at least 1 | 1 | flag | every corner | extracted core | met |
+| Count under the hard short less the count at 100 uA sensed | at least 0 | 81 | counts | ss_cold | extracted core | met |
+| Sense copy error, worst magnitude from 4 to 100 uA sensed | at most 2 | 73.41 | % | ff_hot | extracted core | unmet |
+| Bypass drop with en low and a 2 mA domain | at most 30 | 25.89 | mV | ss_hot | schematic | met |
+| Flag in the first valid window when en rises on a 50 uA fault behind 1 nF | at least 1 | 1 | flag | every corner | extracted core | met |
+| Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.51 | nA | ff_hot | extracted core | met |
+| Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted core | met |
+| Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.49 | MHz | ff_hot | extracted core | met |
 
-The onset rows take 40 samples at every corner. The corner means are 19.97 (tt), 17.83 (ss_cold), 17.68 (ss_hot), 23.25 (ff_cold) and 23.79 uA (ff_hot), inside the 16 to 24 uA design target. The model, logic and flow rows are not built yet, and the copy error is out of reach with this OTA. All of them are on the pending list, with the design targets still missed and the CI time.
+The onset rows take 40 samples at every corner. The corner means are 19.82 (tt), 17.69 (ss_cold), 17.48 (ss_hot), 23.14 (ff_cold) and 23.63 uA (ff_hot), inside the 16 to 24 uA design target, with sigmas of 1.10 (ss_hot) to 2.00 uA (ff_cold), and mean minus and plus 3 sigma span 13.04 (ss_cold) to 29.14 uA (ff_cold). The copy error is out of reach with this OTA and stands on the pending list with the design targets still missed. The model agrees with the transistors within 1.95% on the onset and 1.18% on the frequency at 50 uA.
 
 | Corner | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|
@@ -112,7 +126,7 @@ The onset rows take 40 samples at every corner. The corner means are 19.97 (tt),
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 85 C | bcs |
 
-At tt and 50 uA the ring runs at 32.8 MHz, 52 cycles in the 1.6 us gate, and at 87.4 MHz at 100 uA (freq bench in CI); the domain bench counts 56 with its stuck-on NMOS. The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
+At tt the freq bench reads 32.9 MHz at 50 uA and 87.3 MHz at 100 uA along its ramp, and 178 MHz at the clamp, while a steady 50 uA run of the model bench reads 38.2 MHz, 61 cycles in the 1.6 us gate; the domain bench counts 56 with its stuck-on NMOS (CI). The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
 
 ## Verification
 
@@ -133,6 +147,10 @@ The project's sign-off is `signoff`, a tool that the project needs and does not 
 | make crossings | ring, freq, loop, startup and monitor at ss with 1.32 V, ff with 1.08 V and the passives at the opposite corner |
 | make headroom | every OTA and copy-chain device's margin inside saturation, at the five corners |
 | make ring-op | the ring started from an operating point at 45 uA, with a 10 ns and a 1 ns step limit |
+| make model | the model bench at the five corners, then model/fit.json and the model's tables |
+| make logic | the counter's testbench and reset test in Icarus, without signoff |
+| make flow | the counter through the stock flow, with its timing at the slow and fast corners |
+| make datasheet | doc/datasheet.md and its plots from the last signoff runs in build/signoff, make latency-phase and the model; installs matplotlib from PyPI into build/venv |
 
 ### Set-up
 
@@ -143,8 +161,8 @@ On a fresh machine with the EDA tools and the IHP SG13G2 kit under PDK_ROOT, the
 .ci/run
 ```
 
-.ci/setup installs make, python3 and git from Debian where they are missing, and fails if ngspice with its Icarus shim, Icarus Verilog, OpenVAF, KLayout, signoff or the kit can't be found.
+.ci/setup installs make, python3 and git from Debian where they are missing, and fails if ngspice with its Icarus shim, Icarus Verilog, OpenVAF, KLayout, OpenROAD, Yosys, signoff, the kit under PDK_ROOT or OpenROAD-flow-scripts with the ihp-sg13g2 platform under FLOW_HOME can't be found.
 
 ## Documents
 
-doc/design_review.rst holds the review table of the plan, with the testbench that covers each finding and its result. doc/design_notes.md keeps each design failure with its cause and fix, and doc/attempts/ the recorded attempts at rows that stay unmet.
+doc/datasheet.md is the datasheet, written by doc/datasheet.py from a signoff run, with its plots beside it. doc/design_review.rst holds the review tables, with the testbench that covers each finding and its result, and the CI time bench by bench (doc/ci_time.py). doc/design_notes.md keeps each design failure with its cause and fix, and doc/attempts/ the recorded attempts at rows that stay unmet.

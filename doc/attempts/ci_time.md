@@ -18,7 +18,9 @@ Result: about 30 CPU minutes less, mostly from loop and current. Not enough alon
 
 The coarse pass now ramps at 2 uA/us instead of 1, and the domain decap is 100 pF instead of 1 nF, so the header current lags the ramp by about 0.02 uA instead of 0.18 uA and the ring stops soon after the fall to the fine start. The fine ramp starts 4.2 uA below the coarse reading, which puts it 1.9 (ss_hot) to 3.0 uA (ff_cold) below the onset; 3 uA below the coarse reading left ss_hot 0.8 uA below and the rest check failed. A run takes 9 to 12 s at the five corners, five at once, against 16 to 25 s, and reads 19.72 (tt), 17.56 (ss_cold), 17.41 (ss_hot), 22.99 (ff_cold) and 23.48 uA (ff_hot), 0.15 uA under the 1 nF bench, whose header current lagged its ramp. At 0.05 uA/us it reads 19.56, 17.44 and 23.36 uA at tt, ss_cold and ff_hot, within 0.16 uA of 0.2 uA/us (make onset-rate). KLU as the solver took 12.1 s against 10.4 s for the same run.
 
-Result: about a third less onset time.
+The 100 pF bench then stopped on "timestep too small" in 7 of 80 schematic samples at ss_cold (make mc-split) while the ring ran down during the fall, so the step is bounded at 1 ns from the coarse stop to 0.5 us after the fine start (design notes, onset bench step limit). With that bound the 200 runs of make mc took 49.6 CPU minutes, longest 23 s, against 34.5 without it, and none failed.
+
+Result: about a quarter less onset time.
 
 ## Attempt 3: the hard-short bench
 
@@ -30,3 +32,7 @@ The hard-short bench runs a 100 uA window and a window under the short, both at 
 - opening the short and idling the domain at 8.6 us, once the second gate has closed: 366 s against 363 s, so the ring's recovery cost what the shorter clamp saved. Not kept.
 
 Result: no lever found in the hard-short bench short of judging fewer windows.
+
+## Result
+
+CI at commit e15ac8b, with the model bench, the logic and flow benches and the faults trim_bits_swapped and flag_compare_strict added, summed 137.4 CPU minutes over its runs (onset 45.9, hardshort 28.3, monitor 17.0, freq 13.7, model 7.3, trim_bits_swapped 6.8, the rest under 5 each), inside the budget of 150 (design review, CI time). The hard-short, monitor and freq benches stay over their shares of the plan.
