@@ -13,24 +13,27 @@ vvdda vdda 0 {vdd}
 venable enable_source 0 dc {vdd} pwl(0 0 0.2u 0 0.3u {vdd})
 renable enable_source en 1k
 
-* domain: steps of 4, 10, 20, 50 and 100 uA for the transient
+* domain: steps of 4, 10, 20, 50 and 100 uA for the transient, then back to 4 uA and a
+* step to 50 uA at 18 us for the settling
 * 100 pF of decap keeps the header time constant near 0.1 us, and the long first
 * step lets the loop settle where its bandwidth is lowest
-isense vdd_dom 0 pwl(0 0 1u 4u 6u 4u 6.1u 10u 8u 10u 8.1u 20u 10u 20u 10.1u 50u 12u 50u 12.1u 100u 14u 100u)
+isense vdd_dom 0 pwl(0 0 1u 4u 6u 4u 6.1u 10u 8u 10u 8.1u 20u 10u 20u 10.1u 50u 12u 50u 12.1u 100u
++ 14u 100u 14.1u 4u 18u 4u 18.1u 50u 21u 50u)
 iexcite vdd_dom 0 dc 0 ac 1
 cdomain vdd_dom 0 100p
 
 xctrl en vdd vdda 0 vdd_dom pd pdb hfs_ctrl
 xbias vdda 0 pd pdb iref iota iclp hfs_bias
-xsense vdd vdda 0 vdd_dom icopy iota pd pdb hfs_sense
+xsense vdd vdda 0 vdd_dom copy_out iota pd pdb hfs_sense
+vcopy copy_out icopy 0
 
 .include benches/copy_load.inc
 
-.save v(vdd) v(vdd_dom) v(xsense.sd) i(vvdd)
+.save v(vdd) v(vdd_dom) v(xsense.sd) i(vvdd) i(vcopy)
 
 .control
 * copy error at the end of each step
-tran 0.2n 14u 0 1n
+tran 0.2n 21u 0 1n
 * OTA margins and the channel-current ratio need the schematic's device names, so
 * they are in the headroom bench.
 let copy_error_pct = 0
@@ -53,6 +56,22 @@ foreach label 4 10 20 50 100
 end
 let copy_error_pct = abs(copy_error_pct)
 echo "copy_error_pct = $&copy_error_pct"
+
+* settling after the 4 to 50 uA step at 18 us
+* The copy is taken against the header's own current, so the decap's time constant
+* drops out, and the loop has settled once the copy error stays within 2 points of
+* its final value.
+let copy = i(vcopy)
+let header = -i(vvdd) - copy
+let ratio_error = 10 * copy / header - 1
+meas tran final_error avg ratio_error from=20.5u to=21u
+let outside = abs(ratio_error - final_error) gt 0.02
+let late_outside = time * outside * (time ge 18u) * (time le 20.5u)
+let settle_us = (vecmax(late_outside) - 18u) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+echo "settle_us = $&settle_us"
 
 * loop gain from the ac response, at 4, 50 and 100 uA
 set worst_margin = 180

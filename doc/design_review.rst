@@ -337,15 +337,15 @@ The model, the window counter's testbench and reset test, and the counter's run 
    * - 3
      - The Gray count's eight bits cross into clk_ref with no bound on their skew, since the clock groups are asynchronous.
      - low
-     - None yet. The routed spread is read from the layout.
-     - flow run, outside CI.
-     - 0.13 ns of spread at the slow corner against a 3.3 ns ring period, not enforced by a constraint (pending list, gray_skew).
+     - The flow's timing script lifts the clock groups for the Gray bus alone and bounds each bit's path from its ring flop to the first gray flop by one ring period, clock latencies left out, at the slow corner; the flow bench prints its worst slack, held by a row of the project's own (gray_bus_delay).
+     - flow bench (gray_bus_slack_ns).
+     - 2.702 ns of slack against the 3.295 ns bound, so the bits arrive within 0.6 ns of each other (flow run on the routed design of commit e15ac8b).
    * - 4
      - The freq bench reads its bins along a 10 uA/us ramp, which the sense loop lags, so f50 reads 32.9 MHz at tt against 38.2 MHz from a steady 50 uA run.
      - low
      - The model is judged against the steady run in the model bench. The freq rows hold with the offset.
      - model bench at every corner.
-     - Model frequency within 1.2% of the steady run at every corner (make model at commit e15ac8b). The loop's settling after a step is not measured by a bench (pending list, loop_settling).
+     - Model frequency within 1.2% of the steady run at every corner (make model at commit e15ac8b). The loop bench now measures the settling after a 4 to 50 uA step: 1.69 us at tt and 1.83 us at ss_hot against the plan's 0.3 us (loop corner runs; pending list, loop_settling).
    * - 5
      - The onset bench with 100 pF of decap stopped on "timestep too small" in 7 of 80 schematic samples at ss_cold, while the ring ran down during the fall to the fine ramp at 10 ns steps.
      - high

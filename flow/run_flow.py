@@ -86,6 +86,16 @@ def pulse_width_slack(report, clocks=RING_CLOCKS):
     return min(slacks)
 
 
+def gray_bus_slack(report, bits=8):
+    """Worst slack of the Gray bus against its one-ring-period bound, every bit present."""
+    endpoints = set(re.findall(r"^Endpoint: gray_sync_first\[(\d+)\]", report, re.M))
+    if endpoints != {str(bit) for bit in range(bits)}:
+        raise ReportError("the Gray bus report lacks some of its bits")
+    if re.search(r"^Path Group: (?!path delay$)", report, re.M):
+        raise ReportError("the Gray bus report holds paths other than its bound")
+    return worst_slack(report)
+
+
 def check_parasitics(report):
     counts = re.findall(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$", report, re.M)
     if [kind for _, kind in counts] != ["unannotated", "partially unannotated"]:
@@ -196,6 +206,7 @@ def main():
         hold = worst_slack(read_report(timing / "fast_paths.rpt"))
         pulse = min(pulse_width_slack(read_report(timing / f"{prefix}_pulse.rpt"))
                     for _, _, prefix in SESSIONS)
+        gray = gray_bus_slack(read_report(timing / "slow_gray.rpt"))
         cells, area = design_summary(read_report(timing / "slow_design.rpt"))
     except ReportError as error:
         raise SystemExit(f"flow reports: {error}")
@@ -204,6 +215,7 @@ def main():
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"min_pulse_width_slack_ns = {pulse:.3f}")
+    print(f"gray_bus_slack_ns = {gray:.3f}")
     print(f"cells = {cells}")
     print(f"core_area_um2 = {area:.1f}")
 

@@ -26,6 +26,21 @@ report_checks -path_delay $path_delay -group_path_count 10 -digits 3 \
     -format full_clock_expanded -fields {slew cap fanout} > ${prefix}_paths.rpt
 report_check_types -min_pulse_width -verbose -digits 3 -max_count 1000 > ${prefix}_pulse.rpt
 
+# gray count crossing
+# The clock groups cut the Gray bus from the reports above. A read of the count is
+# off by one at most only while its eight bits reach the first gray flops within
+# one ring period of each other, so at the slow corner each bit's path is timed
+# against that bound, with the groups lifted and the clock latencies left out.
+if {$check eq "setup"} {
+    unset_clock_groups -asynchronous -name domains
+    set_false_path -from [get_clocks clk_ref] -to [get_clocks ring_clk*]
+    set ring_period [get_property [get_clocks ring_clk] period]
+    set gray_inputs [get_pins gray_sync_first*/D]
+    set_max_delay $ring_period -ignore_clock_latency -from [get_clocks ring_clk*] -to $gray_inputs
+    report_checks -path_delay max -to $gray_inputs -group_path_count 16 -endpoint_path_count 1 \
+        -digits 3 > ${prefix}_gray.rpt
+}
+
 # cells and core area
 set block [ord::get_db_block]
 set cells 0

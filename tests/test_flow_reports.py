@@ -79,6 +79,20 @@ class PulseWidth(unittest.TestCase):
             run_flow.pulse_width_slack(text)
 
 
+class GrayBus(unittest.TestCase):
+    def test_worst_bit(self):
+        self.assertAlmostEqual(run_flow.gray_bus_slack(case("flow_gray.rpt")), 2.702)
+
+    def test_missing_bit_fails(self):
+        with self.assertRaises(run_flow.ReportError):
+            run_flow.gray_bus_slack(case("flow_gray_missing_bit.rpt"))
+
+    def test_other_path_group_fails(self):
+        report = case("flow_gray.rpt").replace("Path Group: path delay", "Path Group: asynchronous", 1)
+        with self.assertRaises(run_flow.ReportError):
+            run_flow.gray_bus_slack(report)
+
+
 class Parasitics(unittest.TestCase):
     def test_dummy_loads_alone_pass(self):
         run_flow.check_parasitics(case("flow_parasitics.rpt"))
