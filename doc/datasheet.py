@@ -31,6 +31,7 @@ ROW_VIEWS = {
     "flow_violations": "routed counter",
     "flow_setup": "routed counter",
     "flow_hold": "routed counter",
+    "gray_bus_delay": "routed counter",
 }
 
 

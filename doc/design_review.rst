@@ -193,7 +193,7 @@ The landing of the whole monitor at every corner was reviewed against the specif
      - high
      - Onset bench of two passes in one run, with a bench-side step-limit element, the tran line's 10 ns up to the first edge of ring_clk and reltol 1e-3, a coarse pass at 2 uA/us behind 100 pF; the loop bench on the sense stage alone; 10 ns steps while the ring rests in the other ring benches; shorter clamp, headroom and current windows (doc/attempts/ci_time.md).
      - CI time table below, from the run folders of CI; make onset-rate.
-     - CI at commit e15ac8b summed 137.4 CPU minutes over its runs, with the model, the logic and flow benches and three faults, against 150 (204.8 at commit 868edf6, before the attempts). The onset bench took 45.9 minutes for 200 runs, longest 18 s. The hard-short bench (474 s longest), freq (209 s) and monitor (252 s) stay over their shares of the plan, and the total holds. The onset at 0.2 uA/us against 0.05 uA/us reads 19.72 against 19.56 uA at tt, 17.56 against 17.44 uA at ss_cold and 23.49 against 23.36 uA at ff_hot, within 0.16 uA (make onset-rate, extracted core).
+     - CI at commit 169e496 summed 141.2 CPU minutes over its runs, with the model, the logic and flow benches and three faults, against 150 (204.8 at commit 868edf6, before the attempts). The onset bench took 47.0 minutes for 200 runs, longest 18 s. The hard-short bench (484 s longest), freq (221 s) and monitor (261 s) stay over their shares of the plan, and the total holds. The onset at 0.2 uA/us against 0.05 uA/us reads 19.72 against 19.56 uA at tt, 17.56 against 17.44 uA at ss_cold and 23.49 against 23.36 uA at ff_hot, within 0.16 uA (make onset-rate, extracted core).
    * - 3
      - Systematic copy offset of +10.9% at 20 uA (tt) and +17.3% (ff_hot) put the untrimmed onset near 16.7 uA at tt and spread the corner means from 14 to 21 uA.
      - high
@@ -227,9 +227,9 @@ The landing of the whole monitor at every corner was reviewed against the specif
    * - 8
      - ring_clk runs at about 35% duty, so at the clamp its high time nears 2 ns, and d_cosim counts pulses of any width.
      - low
-     - The hard-short bench prints ring_clk's shortest high and low time under the short and at 100 uA; the counter's timing is to use them (the flow is the next part).
+     - The hard-short bench prints ring_clk's shortest high and low time under the short and at 100 uA, and the flow's SDC checks the ring flops' pulse widths against the shortest of them.
      - hardshort bench at every corner in CI.
-     - Shortest ring_clk high time under the short 0.98 ns (ff_cold) to 2.94 ns (ss_hot), low time 1.28 ns (ff_cold) to 3.75 ns (ss_hot); at 100 uA at least 3.24 ns high and 5.61 ns low (CI, extracted core). The counter's timing against them waits for the flow (pending).
+     - Shortest ring_clk high time under the short 0.98 ns (ff_cold) to 2.94 ns (ss_hot), low time 1.28 ns (ff_cold) to 3.75 ns (ss_hot); at 100 uA at least 3.24 ns high and 5.61 ns low (CI, extracted core). The routed counter's ring flops meet them with 0.737 ns of pulse-width slack at the worst (flow bench in CI).
 
 Review of the changed ring
 --------------------------
@@ -339,13 +339,13 @@ The model, the window counter's testbench and reset test, and the counter's run 
      - low
      - The flow's timing script lifts the clock groups for the Gray bus alone and bounds each bit's path from its ring flop to the first gray flop by one ring period, clock latencies left out, at the slow corner; the flow bench prints its worst slack, held by a row of the project's own (gray_bus_delay).
      - flow bench (gray_bus_slack_ns).
-     - 2.702 ns of slack against the 3.295 ns bound, so the bits arrive within 0.6 ns of each other (flow run on the routed design of commit e15ac8b).
+     - 2.702 ns of slack against the 3.295 ns bound, so the bits arrive within 0.6 ns of each other (CI at commit 169e496).
    * - 4
      - The freq bench reads its bins along a 10 uA/us ramp, which the sense loop lags, so f50 reads 32.9 MHz at tt against 38.2 MHz from a steady 50 uA run.
      - low
      - The model is judged against the steady run in the model bench. The freq rows hold with the offset.
      - model bench at every corner.
-     - Model frequency within 1.2% of the steady run at every corner (make model at commit e15ac8b). The loop bench now measures the settling after a 4 to 50 uA step: 1.69 us at tt and 1.83 us at ss_hot against the plan's 0.3 us (loop corner runs; pending list, loop_settling).
+     - Model frequency within 1.2% of the steady run at every corner (make model at commit e15ac8b). The loop bench now measures the settling after a 4 to 50 uA step: 1.36 (ff_cold) to 1.84 us (ff_hot) against the plan's 0.3 us (CI at commit 169e496; pending list, loop_settling).
    * - 5
      - The onset bench with 100 pF of decap stopped on "timestep too small" in 7 of 80 schematic samples at ss_cold, while the ring ran down during the fall to the fine ramp at 10 ns steps.
      - high
@@ -362,7 +362,7 @@ The model, the window counter's testbench and reset test, and the counter's run 
 CI time
 -------
 
-The full ``signoff run`` of .ci/run on a clean clone at commit e15ac8b, with an empty HOME, took 24 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense, with the copy error its only open row, and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, or one command whose simulations run one after another, so a run's CPU time is taken as the time from its deck or command line to the end of its log in the run folders (doc/ci_time.py), with eight runs at once. Over all runs of the three configurations that is 137.4 CPU minutes, against the budget of 150 in the plan's CI line; ``time`` over the whole of .ci/run, with the build and the unit tests, read 136.6 minutes of user and 1.0 of system time. On a 2-core machine the runs take about 69 minutes. The DRC, LVS and extraction of the two drawn blocks add about 15 s.
+The full ``signoff run`` of .ci/run on a clean clone at commit 169e496, with an empty HOME, took 25 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense, with the copy error its only open row, and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, or one command whose simulations run one after another, so a run's CPU time is taken as the time from its deck or command line to the end of its log in the run folders (doc/ci_time.py), with eight runs at once. Over all runs of the three configurations that is 141.2 CPU minutes, against the budget of 150 in the plan's CI line; ``time`` over the whole of .ci/run, with the build and the unit tests, read 140.3 minutes of user and 1.0 of system time. On a 2-core machine the runs take about 71 minutes. The DRC, LVS and extraction of the two drawn blocks add about 15 s. The run at commit e15ac8b, before the Gray bus bound and the loop's settling step, summed 137.4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -374,73 +374,73 @@ The full ``signoff run`` of .ci/run on a clean clone at commit e15ac8b, with an 
      - Budget of the plan (CPU minutes)
    * - onset
      - 200
-     - 45.9
+     - 47.0
      - 18
      - 50, for 200 runs of 15 s
    * - hardshort
      - 5
-     - 28.3
-     - 474
+     - 28.4
+     - 484
      - 10, 5 runs of 2 min
    * - monitor
      - 5
-     - 17.0
-     - 252
+     - 17.9
+     - 261
      - 15, 5 runs of 3 min
    * - freq
      - 5
-     - 13.7
-     - 209
+     - 14.5
+     - 221
      - 10, 5 runs of 2 min
-   * - model
-     - 5
-     - 7.3
-     - 98
-     - 15, 5 runs of 3 min
    * - trim_bits_swapped (fault)
      - 5
-     - 6.8
-     - 92
+     - 7.5
+     - 102
      - 10, faults aimed at short benches
+   * - model
+     - 5
+     - 7.2
+     - 95
+     - 15, 5 runs of 3 min
    * - ring
      - 5
-     - 4.9
-     - 66
+     - 4.7
+     - 67
      - 12, with header, loop, startup, bypass and current
    * - domain
      - 1
-     - 4.0
-     - 238
+     - 4.1
+     - 244
      - 6
    * - current
      - 5
-     - 3.1
-     - 47
+     - 3.0
+     - 46
      - (in the 12 above)
    * - ring_drawn (hfs_ring)
      - 5
-     - 2.3
-     - 32
+     - 2.5
+     - 34
      - 10, with DRC, LVS and extraction
    * - startup_kick_on_run (fault)
      - 5
-     - 1.5
-     - 19
+     - 1.7
+     - 22
      - (in the 10 of faults)
-   * - flow
-     - 1
-     - 1.1
-     - 63
-     - 12, with the logic bench
    * - loop
      - 5
-     - 1.0
-     - 12
+     - 1.3
+     - 16
      - (in the 12 above)
+   * - flow
+     - 1
+     - 1.0
+     - 62
+     - 12, with the logic bench
    * - header
      - 1
      - 0.4
-     - 24
+     - 26
      - (in the 12 above)
    * - startup
      - 5
@@ -449,7 +449,7 @@ The full ``signoff run`` of .ci/run on a clean clone at commit e15ac8b, with an 
      - (in the 12 above)
    * - header_drawn (hfs_sense)
      - 1
-     - 0.0
+     - 0.1
      - 3
      - (in the 10 of the drawn blocks)
    * - bypass
@@ -457,19 +457,19 @@ The full ``signoff run`` of .ci/run on a clean clone at commit e15ac8b, with an 
      - 0.0
      - 0
      - (in the 12 above)
-   * - flag_compare_strict (fault)
-     - 1
-     - 0.0
-     - 0
-     - (in the 10 of faults)
    * - logic
      - 1
      - 0.0
      - 0
      - (in the 12 of logic and flow)
+   * - flag_compare_strict (fault)
+     - 1
+     - 0.0
+     - 0
+     - (in the 10 of faults)
    * - total
      - 266
-     - 137.4
+     - 141.2
      - (sum)
      - 150
 

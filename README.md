@@ -80,7 +80,7 @@ layout/hfs_sense.py and layout/hfs_ring.py are short KLayout scripts that place 
 
 ## Results
 
-The figures below come from the full `signoff run` of .ci/run on a clean clone at commit e15ac8b, at the five corners of the table further down, and are the datasheet's (doc/datasheet.md), figure for figure. The view names the netlist: "extracted core" means hfs_sense and hfs_ring from the capacitance-only extraction of their layout with hfs_bias, hfs_squarer and hfs_ctrl from their schematics with estimated wire loads, "schematic" a bench without the core, "model" the Python model fitted from block simulations of the extracted core, "RTL" the counter in Icarus and "routed counter" the counter after the stock flow.
+The figures below come from the full `signoff run` of .ci/run on a clean clone at commit 169e496, at the five corners of the table further down, and are the datasheet's (doc/datasheet.md), figure for figure. The view names the netlist: "extracted core" means hfs_sense and hfs_ring from the capacitance-only extraction of their layout with hfs_bias, hfs_squarer and hfs_ctrl from their schematics with estimated wire loads, "schematic" a bench without the core, "model" the Python model fitted from block simulations of the extracted core, "RTL" the counter in Icarus and "routed counter" the counter after the stock flow.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -112,6 +112,7 @@ The figures below come from the full `signoff run` of .ci/run on a clean clone a
 | Sense copy error, worst magnitude from 4 to 100 uA sensed | at most 2 | 73.41 | % | ff_hot | extracted core | unmet |
 | Bypass drop with en low and a 2 mA domain | at most 30 | 25.89 | mV | ss_hot | schematic | met |
 | Flag in the first valid window when en rises on a 50 uA fault behind 1 nF | at least 1 | 1 | flag | every corner | extracted core | met |
+| Gray count bits from their ring flops to the first gray flops within one ring period, slow corner | at least 0 | 2.702 | ns | tt | routed counter | met |
 | Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.51 | nA | ff_hot | extracted core | met |
 | Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted core | met |
 | Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.49 | MHz | ff_hot | extracted core | met |

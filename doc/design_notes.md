@@ -130,4 +130,4 @@ Started from an operating point at 45 uA, with every node at the same voltage, t
 
 ## Frequency along the freq bench's ramp
 
-The freq bench reads the ring frequency in 5 uA bins along a ramp of 10 uA/us, and the sense loop lags the ramp. At tt it reads 32.9 MHz at 50 uA, while the model bench's steady run of the whole circuit at 50 uA reads 38.2 MHz, so the bins sit at a current a few uA lower than their label. The freq rows, a lower bound at 50 uA and monotonic rise, hold with that offset, and the model is judged against the steady run. The loop bench measures the loop's settling after a 4 to 50 uA step, with the copy taken against the header's own current: 1.69 us at tt and 1.83 us at ss_hot, against the plan's 0.3 us, since the loop's unity-gain frequency is 0.1 MHz at 4 uA (pending list).
+The freq bench reads the ring frequency in 5 uA bins along a ramp of 10 uA/us, and the sense loop lags the ramp. At tt it reads 32.9 MHz at 50 uA, while the model bench's steady run of the whole circuit at 50 uA reads 38.2 MHz, so the bins sit at a current a few uA lower than their label. The freq rows, a lower bound at 50 uA and monotonic rise, hold with that offset, and the model is judged against the steady run. The loop bench measures the loop's settling after a 4 to 50 uA step, with the copy taken against the header's own current: 1.36 (ff_cold) to 1.84 us (ff_hot), against the plan's 0.3 us (CI at commit 169e496), since the loop's unity-gain frequency is 0.1 MHz at 4 uA (pending list).

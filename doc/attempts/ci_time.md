@@ -35,4 +35,4 @@ Result: no lever found in the hard-short bench short of judging fewer windows.
 
 ## Result
 
-CI at commit e15ac8b, with the model bench, the logic and flow benches and the faults trim_bits_swapped and flag_compare_strict added, summed 137.4 CPU minutes over its runs (onset 45.9, hardshort 28.3, monitor 17.0, freq 13.7, model 7.3, trim_bits_swapped 6.8, the rest under 5 each), inside the budget of 150 (design review, CI time). The hard-short, monitor and freq benches stay over their shares of the plan.
+CI at commit e15ac8b, with the model bench, the logic and flow benches and the faults trim_bits_swapped and flag_compare_strict added, summed 137.4 CPU minutes over its runs, and CI at commit 169e496, with the Gray bus bound in the flow and the loop's settling step, 141.2 (onset 47.0, hardshort 28.4, monitor 17.9, freq 14.5, trim_bits_swapped 7.5, model 7.2, the rest under 5 each), inside the budget of 150 (design review, CI time). The hard-short, monitor and freq benches stay over their shares of the plan.
