@@ -11,7 +11,7 @@ JOBS := 4
 PHASES := 8.85u,9.0875u,9.325u,9.5625u,9.8u,10.0375u,10.275u,10.5125u
 
 .PHONY: all rtl osdi layout layout-png sim-typ test unit corners mc mc-split onset-rate onset-trim ring-op datasheet \
-	latency-phase crossings headroom sense-offset clean
+	latency-phase crossings headroom sense-offset clean logic flow model
 
 all: rtl osdi layout
 
@@ -92,7 +92,6 @@ clean:
 	rm -rf build
 
 # window counter testbench and reset test, in Icarus without signoff
-.PHONY: logic
 logic:
 	mkdir -p build/logic
 	$(PYTHON) tests/logic/cases.py build/logic/logic_cases.svh
@@ -104,12 +103,10 @@ logic:
 		exit $$status
 
 # window counter through the stock OpenROAD flow, timed at the slow and fast corners
-.PHONY: flow
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
 # model: block simulations and its transistor references at every corner, then the fit
-.PHONY: model
 model: osdi layout
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/model
 	$(PYTHON) model/collect.py build/model model/fit.json

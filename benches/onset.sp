@@ -95,8 +95,8 @@ else
   let fine_end = fine_start + (48 - fine_from) / fine_rate * 1u
   let arm_time = fine_start + settle / fine_rate * 1u
   let fine_amp = fine_from * 1u
-  * The new ramp leaves the coarse one 20 ns after the stop, because a corner of the
-  * ramp at the stop time itself ended some runs on "timestep too small".
+  * The new ramp leaves the coarse one 20 ns after the stop, so that no corner of the
+  * ramp falls on the time at which the transient resumes.
   let hold_time = run_time + 20n
   let hold_amp = (8 + approach_rate * (hold_time - 3u) * 1e6) * 1u
   alter isense pwl = [ 0 0 3u 8u $&hold_time $&hold_amp $&fine_start $&fine_amp $&fine_end 48u ]

@@ -64,6 +64,13 @@ def numbers(table, key, where, length=None):
     return result
 
 
+def section(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, dict):
+        raise FitError(f"{where}: {key} is missing")
+    return value
+
+
 class CornerFit:
     """The fitted parameters of one corner, checked as they are read."""
 
@@ -75,9 +82,7 @@ class CornerFit:
         self.vdd_v = number(table, "vdd_v", where)
         self.temp_c = number(table, "temp_c", where)
 
-        copy = table.get("copy_error")
-        if not isinstance(copy, dict):
-            raise FitError(f"{where}: copy_error is missing")
+        copy = section(table, "copy_error", where)
         self.copy_sensed_a = numbers(copy, "sensed_a", where)
         self.copy_error = numbers(copy, "error", where, len(self.copy_sensed_a))
         if any(later <= earlier for earlier, later in zip(self.copy_sensed_a, self.copy_sensed_a[1:])):
@@ -91,24 +96,18 @@ class CornerFit:
         self.offset_s = number(table, "offset_s", where)
         self.clamp_a = number(table, "clamp_a", where)
 
-        jitter = table.get("jitter")
-        if not isinstance(jitter, dict):
-            raise FitError(f"{where}: jitter is missing")
+        jitter = section(table, "jitter", where)
         self.jitter_copy_a = numbers(jitter, "copy_a", where)
         self.jitter_charge_c = numbers(jitter, "charge_sigma_c", where, len(self.jitter_copy_a))
         self.jitter_net_a = numbers(jitter, "net_current_a", where, len(self.jitter_copy_a))
 
-        budget = table.get("supply")
-        if not isinstance(budget, dict):
-            raise FitError(f"{where}: supply is missing")
+        budget = section(table, "supply", where)
         self.supply_step_v = number(budget, "step_v", where)
         self.supply_sensed_a = number(budget, "sensed_a", where)
         self.supply_bleed_a = number(budget, "bleed_a", where)
         self.supply_copy_error = number(budget, "copy_error", where)
 
-        reference = table.get("transistors")
-        if not isinstance(reference, dict):
-            raise FitError(f"{where}: transistors is missing")
+        reference = section(table, "transistors", where)
         self.transistor_onset_a = number(reference, "onset_a", where)
         self.transistor_f50_hz = number(reference, "f50_hz", where)
 
