@@ -7,13 +7,18 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 JOBS := 4
 
+# every drawn block has its matched groups beside its script, and a configuration of kind analog
+DRAWN := $(patsubst layout/%_groups.toml,%,$(wildcard layout/*_groups.toml))
+DRAWN_GDS := $(DRAWN:%=build/gds/%.gds)
+ANALOG := $(DRAWN:%=signoff/%.toml)
+
 # one window period after the gate opens at 8.85 us, in eighths
 PHASES := 8.85u,9.0875u,9.325u,9.5625u,9.8u,10.0375u,10.275u,10.5125u
 
-.PHONY: all rtl osdi layout layout-png sim-typ test unit corners mc mc-split onset-rate onset-trim ring-op datasheet \
-	latency-phase crossings headroom sense-offset clean logic flow model
+.PHONY: all rtl osdi gds reduced layout layout-png sim-typ test unit corners mc mc-split onset-rate onset-trim ring-op datasheet \
+	latency-phase supply-slew crossings model-crossings headroom sense-offset clean logic flow model
 
-all: rtl osdi layout
+all: rtl osdi gds
 
 rtl: build/rtl/hfs_counter.vvp
 
@@ -27,23 +32,40 @@ build/osdi/step_limit.osdi: benches/step_limit.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-layout:
-	$(KLAYOUT) -r layout/hfs_sense.py
-	$(KLAYOUT) -r layout/hfs_ring.py
-	$(PYTHON) layout/rules.py build/gds/hfs_sense.gds build/gds/hfs_ring.gds
+# the drawn blocks' GDS and the project's own rules on them
+gds:
+	for cell in $(DRAWN); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done
+	$(PYTHON) layout/rules.py $(DRAWN_GDS)
 
-layout-png: layout
-	$(KLAYOUT) -rd gds=build/gds/hfs_sense.gds -rd cell=hfs_sense -rd png=doc/hfs_sense.png -r layout/render.py
-	$(KLAYOUT) -rd gds=build/gds/hfs_ring.gds -rd cell=hfs_ring -rd png=doc/hfs_ring.png -r layout/render.py
+# the extraction of the blocks that the whole monitor simulates reduced (signoff/hardfaultsense.toml)
+REDUCED := hfs_bias hfs_squarer hfs_ctrl
+reduced: gds
+	mkdir -p build/reduced
+	for cell in $(REDUCED); do \
+		$(SIGNOFF) extract signoff/$$cell.toml $$cell && \
+		$(PYTHON) layout/reduce_extraction.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
-sim-typ: rtl osdi layout
+# DRC, LVS and the extracted benches of every drawn block
+layout: gds
+	@status=0; for config in $(ANALOG); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+layout-png: gds
+	for cell in $(DRAWN); do \
+		$(KLAYOUT) -rd gds=build/gds/$$cell.gds -rd cell=$$cell -rd png=doc/$$cell.png -r layout/render.py || exit 1; \
+	done
+
+sim-typ: rtl osdi reduced
 	$(SIGNOFF) sim $(CONFIG) domain --corner tt
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # every configuration in signoff/, each whole
-test: rtl osdi layout unit
+test: rtl osdi reduced unit
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
@@ -51,10 +73,10 @@ test: rtl osdi layout unit
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-corners: rtl osdi layout
+corners: rtl osdi reduced
 	$(SIGNOFF) sim $(CONFIG) monitor --corner $(CORNERS) --out build/corners
 
-mc: rtl osdi layout
+mc: rtl osdi reduced
 	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNERS) --samples 40 --out build/mc
 
 # onset sigma at ss_cold with mismatch on one block, from its schematic
@@ -65,22 +87,32 @@ mc-split: rtl osdi
 			-D netlists=build/mc_split/$$block -j $(JOBS) --out build/mc_split/$$block/run || exit 1; \
 	done
 
-onset-rate: rtl osdi layout
+onset-rate: rtl osdi reduced
 	$(SIGNOFF) sim $(CONFIG) onset --corner tt,ss_cold,ff_hot --samples 0 --at rate=0.2,0.05 --out build/onset_rate
 
-onset-trim: rtl osdi layout
-	$(SIGNOFF) sim $(CONFIG) onset --corner tt --samples 0 --at code=0,7,8,9,15 --out build/onset_trim
+onset-trim: rtl osdi reduced
+	$(SIGNOFF) sim $(CONFIG) onset --corner $(CORNERS) --samples 0 --at code=0,4,8,12,15 -j $(JOBS) --out build/onset_trim
 
 ring-op:
 	$(SIGNOFF) sim $(CONFIG) ring_from_op --corner tt --schematic
 
-latency-phase: rtl osdi layout
+# windows flagged on a quiet domain while vdd and vdda rise 50 mV, at ss_hot, slews in mV/us
+SLEWS := 2,5,10,20,50,500
+supply-slew: rtl osdi reduced
+	$(SIGNOFF) sim $(CONFIG) supply_slew --corner ss_hot --samples 0 --at slew=$(SLEWS) -j $(JOBS) --out build/supply_slew
+
+latency-phase: rtl osdi reduced
 	$(SIGNOFF) sim $(CONFIG) monitor --corner $(CORNERS) --samples 0 --at step_time=$(PHASES) --out build/latency_phase
 
 crossings: rtl osdi
 	$(SIGNOFF) sim benches/crossings.toml ring freq loop startup monitor \
 		--corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot,ss_fast_passives,ff_slow_passives \
 		--out build/crossings
+
+# the model bench at the crossings, fitted on other points of each process like the corners
+model-crossings: osdi
+	$(SIGNOFF) sim benches/crossings.toml model --corner ss_high_cold,ss_high_hot,ff_low_cold,ff_low_hot \
+		-j $(JOBS) --out build/model_crossings
 
 headroom:
 	$(SIGNOFF) sim $(CONFIG) headroom --corner $(CORNERS) --schematic --samples 0 --out build/headroom
@@ -107,7 +139,7 @@ flow:
 	$(PYTHON) flow/run_flow.py build/flow
 
 # model: block simulations and its transistor references at every corner, then the fit
-model: osdi layout
+model: osdi reduced
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 5 --out build/model
 	$(PYTHON) model/collect.py build/model model/fit.json
 	$(PYTHON) model/hfs_model.py --fit model/fit.json
@@ -117,11 +149,15 @@ model: osdi layout
 DATASHEET_RUNS ?= build/signoff
 DATASHEET_RUN ?= at commit $(shell git rev-parse --short HEAD)
 DATASHEET_LATENCY ?= make latency-phase at commit $(shell git rev-parse --short HEAD)
+DATASHEET_LATENCY_RUN ?= --latency build/latency_phase
 DATASHEET_MODEL ?= make model at commit $(shell git rev-parse --short HEAD)
+DATASHEET_TRIM ?= make onset-trim at commit $(shell git rev-parse --short HEAD)
+DATASHEET_SLEW ?= make supply-slew at commit $(shell git rev-parse --short HEAD)
 datasheet: build/venv/datasheet
-	build/venv/bin/python doc/datasheet.py --runs $(DATASHEET_RUNS) --latency build/latency_phase \
+	build/venv/bin/python doc/datasheet.py --runs $(DATASHEET_RUNS) $(DATASHEET_LATENCY_RUN) \
+		--trim build/onset_trim --slew build/supply_slew \
 		--fit model/fit.json --run-name "$(DATASHEET_RUN)" --latency-name "$(DATASHEET_LATENCY)" \
-		--model-name "$(DATASHEET_MODEL)" --out doc
+		--model-name "$(DATASHEET_MODEL)" --trim-name "$(DATASHEET_TRIM)" --slew-name "$(DATASHEET_SLEW)" --out doc
 
 build/venv/datasheet: doc/requirements.txt
 	$(PYTHON) -m venv build/venv

@@ -25,14 +25,4 @@ xmng2 gate gate_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 * resistance at ff_hot, since shorter devices leak more and longer ones need more width
 xmby vdd_dom gate vdd vdd sg13_lv_pmos w=500u l=0.3u ng=50
 
-* estimated wire loads
-cw_en en vss 2f
-cw_en_n en_n vss 2f
-cw_en_buf en_buf vss 2f
-cw_pd pd vss 10f
-cw_pdb pdb vss 10f
-cw_gate_n gate_n vss 2f
-cw_gate gate vss 8f
-cw_vdd_dom vdd_dom vss 10f
-
 .ends hfs_ctrl

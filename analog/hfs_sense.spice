@@ -18,18 +18,23 @@ xms sd vss vdd vdd sg13_lv_pmos w=4u l=2.4u ng=1
 
 * ota tail and follower sinks, all from the iota diode
 * w/l 3 keeps the tail 50 mV inside saturation at ss_hot and 100 uA
+* the follower sinks are halves, drawn as one common-centroid group
 xmtd iota iota foot_diode vss sg13_lv_nmos w=33u l=11u ng=1
 xmt tail iota foot_tail vss sg13_lv_nmos w=33u l=11u ng=1
-xmfs1 shift_dom iota foot_dom vss sg13_lv_nmos w=33u l=11u ng=1
-xmfs2 shift_sd iota foot_sd vss sg13_lv_nmos w=33u l=11u ng=1
+xmfs1a shift_dom iota foot_doma vss sg13_lv_nmos w=16.5u l=11u ng=1
+xmfs1b shift_dom iota foot_domb vss sg13_lv_nmos w=16.5u l=11u ng=1
+xmfs2a shift_sd iota foot_sda vss sg13_lv_nmos w=16.5u l=11u ng=1
+xmfs2b shift_sd iota foot_sdb vss sg13_lv_nmos w=16.5u l=11u ng=1
 
 * footers, open in power-down
 * The bypass holds the follower gates at vdd there, and a sink at zero Vgs leaks
 * about 50 nA at ff_hot. The diode gets one too, so all four see the same drop.
 xmfd foot_diode pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmft foot_tail pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmfdom foot_dom pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmfsd foot_sd pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmfdoma foot_doma pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmfdomb foot_domb pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmfsda foot_sda pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmfsdb foot_sdb pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * input level shifters
 * without them the pair sits at the top rail and the pmos load and the cascode leave it

@@ -25,10 +25,13 @@ def measure(path):
     bins = [(time_at(lower), time_at(lower + BIN_UA)) for lower in lower_edges]
     frequencies = hfs_wave.binned_frequency(edges, bins)
     centre = [(time_at(47.5), time_at(52.5))]
+    high, low = hfs_wave.shortest_pulses(time, clock, 0.1 * level, 0.9 * level, *CLAMP_WINDOW_S)
     figures = {
         "f50_mhz": hfs_wave.binned_frequency(edges, centre)[0] / 1e6,
         "f100_mhz": frequencies[-1] / 1e6,
         "fclamp_mhz": hfs_wave.binned_frequency(edges, [CLAMP_WINDOW_S])[0] / 1e6,
+        "high_clamp_ns": high * 1e9,
+        "low_clamp_ns": low * 1e9,
         "monotonic": 1 if hfs_wave.strictly_rising(frequencies) and frequencies[0] > 0 else 0,
     }
     for lower, frequency in zip(lower_edges, frequencies):

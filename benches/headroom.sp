@@ -33,8 +33,8 @@ cclock ring_clk 0 5f
 + @n.xdut.xsense.xmt.nsg13_lv_nmos[vds] @n.xdut.xsense.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xmf1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xmf2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xmc.nsg13_lv_pmos[vds] @n.xdut.xsense.xmc.nsg13_lv_pmos[vdss]
 + @n.xdut.xsense.xms.nsg13_lv_pmos[ids] @n.xdut.xsense.xmh0.nsg13_lv_pmos[ids]
 + @n.xdut.xsense.xmh1.nsg13_lv_pmos[ids] @n.xdut.xsense.xmh2.nsg13_lv_pmos[ids]
@@ -57,7 +57,7 @@ cclock ring_clk 0 5f
 tran 0.2n 14u 0 1n
 
 * ota margins and sense ratio at the end of each step
-foreach device xmi1 xmi2 xmt xmf1 xmf2 xmfs1 xmfs2
+foreach device xmi1 xmi2 xmt xmf1 xmf2 xmfs1a xmfs2a
   let margin_{$device} = @n.xdut.xsense.{$device}.nsg13_lv_nmos[vds] - @n.xdut.xsense.{$device}.nsg13_lv_nmos[vdss]
 end
 foreach device xml1 xml2 xmc
@@ -81,7 +81,7 @@ foreach label 4 10 20 50 100
   let ratio_error_pct = (ratio_average - 1) * 100
   echo "sense_ratio_error_{$label}u_pct = $&ratio_error_pct"
   let worst_margin_mv = 1000
-  foreach device xmi1 xmi2 xml1 xml2 xmt xmf1 xmf2 xmfs1 xmfs2 xmc
+  foreach device xmi1 xmi2 xml1 xml2 xmt xmf1 xmf2 xmfs1a xmfs2a xmc
     meas tran margin_average avg margin_$device from=$&step_end to=$&window_end
     let margin_mv = margin_average * 1000
     echo "ota_{$device}_{$label}u_mv = $&margin_mv"

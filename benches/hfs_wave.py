@@ -10,10 +10,14 @@ class WaveformError(Exception):
     pass
 
 
-def read_wrdata(path, signals):
-    """Read an ngspice wrdata file of `signals` vectors into (time, [columns])."""
+def read_wrdata(path, signals, single_scale=False):
+    """Read an ngspice wrdata file of `signals` vectors into (scale, [columns]).
+
+    With single_scale the file was written under wr_singlescale, one scale column a line.
+    """
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such file")
+    width = 1 + signals if single_scale else 2 * signals
     time = []
     columns = [[] for _ in range(signals)]
     with open(path) as handle:
@@ -21,8 +25,8 @@ def read_wrdata(path, signals):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * signals:
-                raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {2 * signals}")
+            if len(fields) != width:
+                raise WaveformError(f"{path}:{number}: {len(fields)} fields, expected {width}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
@@ -33,7 +37,7 @@ def read_wrdata(path, signals):
                 raise WaveformError(f"{path}:{number}: time runs backwards")
             time.append(values[0])
             for index in range(signals):
-                columns[index].append(values[2 * index + 1])
+                columns[index].append(values[1 + index if single_scale else 2 * index + 1])
     if len(time) < 2:
         raise WaveformError(f"{path}: fewer than two samples")
     return time, columns

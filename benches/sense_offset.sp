@@ -43,8 +43,8 @@ cclock ring_clk 0 5f
 + @n.xdut.xsense.xmt.nsg13_lv_nmos[vds] @n.xdut.xsense.xmt.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xmf1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xmf2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss]
-+ @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vdss]
++ @n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vds] @n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vdss]
 + @n.xdut.xsense.xml1.nsg13_lv_pmos[vds] @n.xdut.xsense.xml1.nsg13_lv_pmos[vdss]
 + @n.xdut.xsense.xml2.nsg13_lv_pmos[vds] @n.xdut.xsense.xml2.nsg13_lv_pmos[vdss]
 + @n.xdut.xsense.xmc.nsg13_lv_pmos[vds] @n.xdut.xsense.xmc.nsg13_lv_pmos[vdss]
@@ -91,8 +91,8 @@ let q_margin_i2_mv = (@n.xdut.xsense.xmi2.nsg13_lv_nmos[vds] - @n.xdut.xsense.xm
 let q_margin_t_mv = (@n.xdut.xsense.xmt.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmt.nsg13_lv_nmos[vdss]) * 1000
 let q_margin_f1_mv = (@n.xdut.xsense.xmf1.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmf1.nsg13_lv_nmos[vdss]) * 1000
 let q_margin_f2_mv = (@n.xdut.xsense.xmf2.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmf2.nsg13_lv_nmos[vdss]) * 1000
-let q_margin_fs1_mv = (@n.xdut.xsense.xmfs1.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmfs1.nsg13_lv_nmos[vdss]) * 1000
-let q_margin_fs2_mv = (@n.xdut.xsense.xmfs2.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmfs2.nsg13_lv_nmos[vdss]) * 1000
+let q_margin_fs1_mv = (@n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmfs1a.nsg13_lv_nmos[vdss]) * 1000
+let q_margin_fs2_mv = (@n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vds] - @n.xdut.xsense.xmfs2a.nsg13_lv_nmos[vdss]) * 1000
 let q_margin_l1_mv = (abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsense.xml1.nsg13_lv_pmos[vdss])) * 1000
 let q_margin_l2_mv = (abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsense.xml2.nsg13_lv_pmos[vdss])) * 1000
 let q_margin_c_mv = (abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsense.xmc.nsg13_lv_pmos[vdss])) * 1000

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -13,18 +14,17 @@ sys.path.insert(0, str(ROOT))
 from model.hfs_model import FitError, load_fit, onset_budget  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CONFIGS = ["hardfaultsense", "hfs_sense", "hfs_ring"]
+CONFIGS = ["hardfaultsense", "hfs_sense", "hfs_ring", "hfs_bias", "hfs_squarer", "hfs_ctrl"]
+DRAWN = ["hfs_sense", "hfs_ring", "hfs_bias", "hfs_squarer", "hfs_ctrl"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
-FREQ_BINS_UA = [45 + 5 * index for index in range(11)]
-VIEWS = {"layout": "extracted core", "schematic": "schematic", "model": "model"}
+REFERENCE_UA = [25, 50, 100]
+VIEWS = {"layout": "extracted block", "schematic": "schematic", "model": "model"}
 
-# rows whose benches leave the drawn core out, or are not transistor simulations
+# rows that are not transistor simulations of the whole extracted monitor
 ROW_VIEWS = {
-    "bias_startup": "schematic",
-    "bypass_drop": "schematic",
-    "model_onset": "model against the extracted core",
-    "model_freq": "model against the extracted core",
+    "model_onset": "model against the extracted monitor",
+    "model_freq": "model against the extracted monitor",
     "count_error": "model",
     "logic_bench": "RTL",
     "logic_reset": "RTL",
@@ -32,6 +32,7 @@ ROW_VIEWS = {
     "flow_setup": "routed counter",
     "flow_hold": "routed counter",
     "gray_bus_delay": "routed counter",
+    "ring_clock_fast_setup": "routed counter",
 }
 
 
@@ -145,12 +146,13 @@ def samples_at(figures, corner):
 # results table
 
 def view(config, name, netlist):
-    """The netlist of a row: in the whole monitor's configuration the drawn core is
-    always extracted, while signoff names a run with any schematic block schematic."""
+    """The netlist of a row: in the whole monitor's configuration every block is extracted,
+    while a drawn block's own configuration simulates that block extracted and the rest
+    from their schematics."""
     if name in ROW_VIEWS:
         return ROW_VIEWS[name]
     if config == "hardfaultsense":
-        return "extracted core"
+        return "extracted monitor"
     return VIEWS.get(netlist, netlist)
 
 
@@ -188,24 +190,92 @@ def finish(figure, axes, path, xlabel, ylabel, title, size=8, grid=True):
     figure.savefig(path)
 
 
-def plot_frequency(pyplot, run_dir, model, path):
+def steady_references(run_dir):
+    """The model bench's steady whole-circuit frequencies, MHz, by corner and sensed current."""
+    references = {}
+    for current in REFERENCE_UA:
+        table = by_corner(command_figure(run_dir, "model", f"transistor_f{current}u_mhz"))
+        for corner, value in table.items():
+            references.setdefault(corner, []).append((current, value))
+    if not references:
+        raise DatasheetError(f"{run_dir}: the model bench printed no steady references")
+    return references
+
+
+def plot_frequency(pyplot, run_dir, model, path, caption):
+    references = steady_references(run_dir)
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
     currents = [value / 2 for value in range(20, 221)]
     for corner in CORNERS:
-        points = []
-        for lower in FREQ_BINS_UA[:-1]:
-            table = by_corner(bench_figure(run_dir, "freq", f"f_{lower}u_mhz"))
-            if corner in table:
-                points.append((lower + 2.5, table[corner]))
         line = axes.plot(currents, [model.frequency_hz(current * 1e-6, corner) / 1e6
                                     for current in currents], label=corner)[0]
-        if points:
-            axes.plot(*zip(*points), "o", markersize=3, color=line.get_color())
-    finish(figure, axes, path, "sensed current (uA)", "ring frequency (MHz)",
-           "lines: model, points: transistors (freq bench)")
+        if corner in references:
+            axes.plot(*zip(*references[corner]), "o", markersize=4, color=line.get_color())
+    finish(figure, axes, path, "sensed current (uA)", "ring frequency (MHz)", caption, size=7)
 
 
-def plot_onset(pyplot, run_dir, model, path):
+def trim_onsets(run_dir):
+    """Onset against trim code, by corner, from make onset-trim."""
+    curves = {}
+    for key, value in bench_figure(run_dir, "onset", "onset_ua").items():
+        match = re.fullmatch(r"(\w+?)_code_(\d+)", key)
+        if not match or match.group(1) not in CORNERS:
+            raise DatasheetError(f"onset run {key}: not a corner and trim code")
+        curves.setdefault(match.group(1), []).append((int(match.group(2)), value))
+    return {corner: sorted(points) for corner, points in curves.items()}
+
+
+def plot_curves(pyplot, curves, path, xlabel, ylabel, caption):
+    """Points joined by lines, one curve a corner."""
+    figure, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=110)
+    for corner in CORNERS:
+        if corner in curves:
+            axes.plot(*zip(*curves[corner]), "o-", markersize=3, label=corner)
+    finish(figure, axes, path, xlabel, ylabel, caption, size=7)
+    return curves
+
+
+def plot_trim(pyplot, run_dir, path, caption):
+    return plot_curves(pyplot, trim_onsets(run_dir), path, "trim code", "onset (uA sensed)", caption)
+
+
+def quiet_slew(run_dir):
+    """The largest slew of the supply-slew run up to which no window is flagged, mV/us, and the
+    smallest that flags one, or None."""
+    runs = []
+    for key, value in bench_figure(run_dir, "supply_slew", "flagged_windows").items():
+        match = re.fullmatch(r"(\w+?)_slew_([0-9.eE+-]+)", key)
+        if not match or match.group(1) not in CORNERS:
+            raise DatasheetError(f"supply-slew run {key}: not a corner and slew")
+        runs.append((float(match.group(2)), value))
+    runs.sort()
+    quiet, flagged = None, None
+    for slew, windows in runs:
+        if windows > 0:
+            flagged = slew
+            break
+        quiet = slew
+    if quiet is None:
+        raise DatasheetError(f"{run_dir}: every slew of the run flags a window")
+    return quiet, flagged
+
+
+def command_figure(run_dir, bench, name):
+    """One printed figure of a command bench from every run folder, keyed by the folder's path."""
+    folder = Path(run_dir) / "spec" / bench
+    logs = sorted(folder.glob("**/command.log"))
+    if not logs:
+        raise DatasheetError(f"{folder}: no run folders")
+    figures = {}
+    for log in logs:
+        printed = printed_figures(log)
+        if name not in printed:
+            raise DatasheetError(f"{log}: no figure {name}")
+        figures[str(log.parent.relative_to(folder))] = printed[name]
+    return figures
+
+
+def plot_onset(pyplot, run_dir, model, path, caption):
     samples = samples_at(bench_figure(run_dir, "onset", "onset_ua"), "ss_cold")
     if not samples:
         raise DatasheetError("no onset samples at ss_cold")
@@ -215,12 +285,12 @@ def plot_onset(pyplot, run_dir, model, path):
     axes.hist(samples, bins=12, color="0.6", edgecolor="0.2")
     axes.axvline(model.onset_a("ss_cold") * 1e6, color="C3", label="model, nominal")
     finish(figure, axes, path, "onset (uA sensed)", "samples",
-           f"ss_cold, {len(samples)} mismatch samples, mean {mean:.2f} uA, sigma {sigma:.2f} uA",
-           grid=False)
+           f"ss_cold, {len(samples)} mismatch samples, mean {mean:.2f} uA, sigma {sigma:.2f} uA\n{caption}",
+           size=7, grid=False)
     return len(samples), mean, sigma
 
 
-def plot_count(pyplot, run_dir, model, path):
+def plot_count(pyplot, run_dir, model, path, caption):
     references = by_corner(bench_figure(run_dir, "hardshort", "count_reference"))
     figure, axes = pyplot.subplots(figsize=(5.5, 3.6), dpi=110)
     currents = [value / 2 for value in range(0, 221)]
@@ -233,9 +303,7 @@ def plot_count(pyplot, run_dir, model, path):
         if corner in references:
             axes.plot([100], [references[corner]], "o", markersize=4, color=line.get_color())
     axes.axhline(4, color="0.4", linestyle=":", label="threshold 4")
-    finish(figure, axes, path, "sensed current (uA)", "count in a 1.6 us gate",
-           "lines: model with quantization and jitter estimate, points: transistors "
-           "(hardshort bench)", size=7)
+    finish(figure, axes, path, "sensed current (uA)", "count in a 1.6 us gate", caption, size=7)
 
 
 def latency_by_phase(run_dir, window_start_s=8.85e-6, window_s=1.9e-6):
@@ -250,15 +318,27 @@ def latency_by_phase(run_dir, window_start_s=8.85e-6, window_s=1.9e-6):
     return {corner: sorted(points) for corner, points in curves.items()}
 
 
-def plot_latency(pyplot, run_dir, path):
-    curves = latency_by_phase(run_dir)
-    figure, axes = pyplot.subplots(figsize=(5.5, 3.2), dpi=110)
-    for corner in CORNERS:
-        if corner in curves:
-            axes.plot(*zip(*curves[corner]), "o-", markersize=3, label=corner)
-    finish(figure, axes, path, "step time after the gate opens (windows of 1.9 us)",
-           "flag latency (us)", "4 to 50 uA step, transistors (make latency-phase)")
-    return curves
+def plot_latency(pyplot, run_dir, path, caption):
+    return plot_curves(pyplot, latency_by_phase(run_dir), path, "step time after the gate opens (windows of 1.9 us)",
+                       "flag latency (us)", caption)
+
+
+def block_areas(run_dirs):
+    """Area (um2) and extracted wiring capacitance (fF) of each drawn block, from its sign-off report."""
+    areas = {}
+    for cell in DRAWN:
+        report = Path(run_dirs[cell]) / "report.json"
+        if not report.is_file():
+            raise DatasheetError(f"{report}: no such file")
+        try:
+            figures = json.loads(report.read_text()).get("figures", {})
+        except ValueError as error:
+            raise DatasheetError(f"{report}: not readable as JSON: {error}")
+        try:
+            areas[cell] = (float(figures[f"{cell}.area_um2"]), float(figures[f"{cell}.wiring_fF"]))
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{report}: no area_um2 and wiring_fF of {cell}")
+    return areas
 
 
 # document
@@ -280,21 +360,51 @@ def write(arguments):
     main_run = run_dirs["hardfaultsense"]
     out = Path(arguments.out)
 
-    plot_frequency(pyplot, main_run, model, out / "datasheet_frequency.png")
-    count, mean, sigma = plot_onset(pyplot, main_run, model, out / "datasheet_onset.png")
-    plot_count(pyplot, main_run, model, out / "datasheet_count.png")
-    curves = plot_latency(pyplot, Path(arguments.latency), out / "datasheet_latency.png")
-    worst_latency = max((value, corner) for corner, points in curves.items() for _, value in points)
+    run, model_run = arguments.run_name, arguments.model_name
+    plot_frequency(pyplot, main_run, model, out / "datasheet_frequency.png",
+                   f"lines: model ({model_run})\npoints: transistors, steady runs of the model bench "
+                   f"(signoff run {run}, extracted monitor)")
+    count, mean, sigma = plot_onset(pyplot, main_run, model, out / "datasheet_onset.png",
+                                    f"bars: transistors (signoff run {run}, extracted monitor), line: model")
+    plot_count(pyplot, main_run, model, out / "datasheet_count.png",
+               f"lines: model with quantization and jitter estimate ({model_run})\n"
+               f"points: transistors, hardshort bench at 100 uA (signoff run {run}, extracted monitor)")
+    latencies = by_corner(bench_figure(main_run, "monitor", "flag_latency_us"))
+    worst_monitor = max((value, corner) for corner, value in latencies.items())
+    if arguments.latency:
+        curves = plot_latency(pyplot, Path(arguments.latency), out / "datasheet_latency.png",
+                              f"4 to 50 uA step, transistors ({arguments.latency_name}, extracted monitor)")
+        worst_latency = max((value, corner) for corner, points in curves.items() for _, value in points)
+        latency_text = LATENCY_RUN.format(latency_run=arguments.latency_name, latency=worst_latency[0],
+                                          latency_corner=worst_latency[1])
+    else:
+        latency_text = LATENCY_KEPT.format(latency_run=arguments.latency_name)
+    trims = plot_trim(pyplot, Path(arguments.trim), out / "datasheet_trim.png",
+                      f"transistors, nominal ({arguments.trim_name}, extracted monitor)")
+    quiet, flagged = quiet_slew(Path(arguments.slew))
+    areas = table(["Block", "Area (um2)", "Extracted wiring (fF)"],
+                  [(cell, f"{area:.0f}", f"{wiring:.0f}") for cell, (area, wiring) in block_areas(run_dirs).items()])
 
     rows = results(run_dirs, specs)
     budget = [(term, source, f"{value:.2f}") for term, source, value in onset_budget(model)]
+    steps = [(corner, f"{points[0][1]:.2f}", f"{points[-1][1]:.2f}",
+              f"{(points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0]):.3f}")
+             for corner, points in sorted(trims.items(), key=lambda item: CORNERS.index(item[0]))]
+    frequencies = [(corner, *(f"{predicted / 1e6:.1f} / {measured / 1e6:.1f}"
+                              for _, predicted, measured, _ in model.frequency_errors_pct(corner)))
+                   for corner in CORNERS if corner in model.corners]
     text = TEMPLATE.format(
-        run=arguments.run_name,
+        run=run,
         results=table(["Row", "Limit", "Worst", "Unit", "Where", "View", "Status"], rows),
         budget=table(["Term", "Source", "uA"], budget),
         samples=count, mean=mean, sigma=sigma,
-        latency=worst_latency[0], latency_corner=worst_latency[1],
-        latency_run=arguments.latency_name, model_run=arguments.model_name,
+        latency_text=latency_text, monitor_latency=worst_monitor[0], monitor_corner=worst_monitor[1],
+        model_run=model_run,
+        trim_run=arguments.trim_name, trim=table(["Corner", "Onset at code 0 (uA)", "Onset at code 15 (uA)",
+                                                  "Mean step (uA a code)"], steps),
+        frequencies=table(["Corner", "25 uA (MHz)", "50 uA (MHz)", "100 uA (MHz)", "Clamp (MHz)"], frequencies),
+        slew=f"{quiet:g}", slew_flagged="no slew of the run" if flagged is None else f"{flagged:g} mV/us",
+        slew_run=arguments.slew_name, areas=areas,
     )
     (out / "datasheet.md").write_text(text)
 
@@ -326,6 +436,7 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | Item | Value |
 |---|---|
 | supply (vdd, vdda) | 1.08 to 1.32 V |
+| supply slew during a measurement | at most {slew} mV/us with 1 nF on vdd_dom ({slew_run}, ss_hot, extracted monitor; {slew_flagged} flagged a quiet window) |
 | temperature | -40 to 85 C |
 | vdd_dom capacitance | 1 nF at most |
 | domain current through the bypass, en low | 2 mA at most |
@@ -333,6 +444,8 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | threshold | 4 |
 | hold-off after rst_n or en rises | 32 reference cycles |
 | window | 16 cycles gated, 3 cycles gap, 1.9 us |
+
+A rising supply charges the domain's decoupling through the header, and the monitor reads that charging current as domain current. The slew limit keeps it under the onset's margin over the 4 uA of a quiet domain.
 
 ## Results
 
@@ -346,11 +459,11 @@ Every figure below comes from the signoff run {run}, at these five corners.
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 85 C | bcs |
 
-The view says which netlist made it: the extracted core (hfs_sense and hfs_ring from the capacitance-only extraction of their layout, the other blocks from their schematics), the schematic of a bench without the core, the model, the RTL or the routed counter. The onset rows take 40 mismatch samples at each corner. Rows marked unmet stand on the project's pending list.
+The view says which netlist made it. The extracted monitor is all five analog blocks from the capacitance-only extraction of their layouts, with the wire loads between blocks estimated, since no top level is drawn yet. An extracted block is that block alone from its extraction, with the blocks around it from their schematics. The model, the RTL and the routed counter are named as such. The onset rows take 40 mismatch samples at each corner. Rows marked unmet stand on the project's pending list.
 
 {results}
 
-## Onset budget
+## Onset and trim
 
 The model takes its parameters from block simulations at each corner ({model_run}). The mismatch terms are the onset sigma at ss_cold over 40 samples with mismatch on one block alone (make mc-split) and on the whole circuit (the signoff run). At ss_cold the run gave {samples} samples with a mean of {mean:.2f} uA and a sigma of {sigma:.2f} uA.
 
@@ -358,9 +471,19 @@ The model takes its parameters from block simulations at each corner ({model_run
 
 ![onset at ss_cold](datasheet_onset.png)
 
+The onset rises with the trim code ({trim_run}, nominal runs, extracted monitor).
+
+{trim}
+
+![onset against trim code](datasheet_trim.png)
+
 ## Frequency and count
 
-The lines are the model ({model_run}), fitted from the ring alone at each corner, and the points the whole circuit's freq bench in 5 uA bins of the signoff run. The freq bench reads its bins along a ramp of 10 uA/us, which the sense loop lags, so its points sit a few uA to the right of a steady reading; the model is judged against a steady run at 50 uA, within the model_freq figure above. The count is the model's floor of frequency times the counting time, which is the 1.6 us gate for a ring above 20 MHz and shorter below it, since the gate reaches the ring through a two-flop synchronizer and the count is taken one reference cycle after the gate falls. Its band is the model's count error, one count of quantization and a jitter estimate from per-stage .noise. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The points at 100 uA are the hard-short bench's count in the window before the short.
+The lines are the model ({model_run}) at each corner's own supply and temperature, which it is not fitted on. The points are the transistors in steady runs of the whole circuit at 25, 50 and 100 uA sensed, which the model bench makes at each corner of the signoff run. The table gives the model and the transistors at those currents and at the clamp, with 300 uA sensed.
+
+{frequencies}
+
+The count is the model's floor of frequency times the counting time, which is the 1.6 us gate for a ring above 20 MHz and shorter below it, since the gate reaches the ring through a two-flop synchronizer and the count is taken one reference cycle after the gate falls. Its band is the model's count error, one count of quantization and a jitter estimate from per-stage .noise. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the jitter is an estimate. The points at 100 uA are the hard-short bench's count in the window before the short.
 
 ![frequency against sensed current](datasheet_frequency.png)
 
@@ -368,28 +491,48 @@ The lines are the model ({model_run}), fitted from the ring alone at each corner
 
 ## Flag latency
 
-A step from 4 to 50 uA at eight phases of the window ({latency_run}, extracted core). The worst latency, {latency:.2f} us at {latency_corner}, comes with a step just before a gate closes, where the partial window ends short of the threshold. The monitor bench of the signoff run steps at that phase.
+{latency_text} The monitor bench of the signoff run steps at the worst phase and reads at most {monitor_latency:.2f} us, at {monitor_corner}.
 
 ![flag latency against step phase](datasheet_latency.png)
 
 ## Layout
 
-hfs_sense (65.7 um by 95.4 um) and hfs_ring (79.8 um by 74.7 um), drawn by layout/hfs_sense.py and layout/hfs_ring.py.
+Each block is drawn by its own script in layout/, and the sign-off run reports its area and its extracted wiring capacitance.
+
+{areas}
 
 ![hfs_sense](hfs_sense.png)
 
 ![hfs_ring](hfs_ring.png)
+
+![hfs_bias](hfs_bias.png)
+
+![hfs_squarer](hfs_squarer.png)
+
+![hfs_ctrl](hfs_ctrl.png)
 """
+
+
+LATENCY_RUN = ("A step from 4 to 50 uA at eight phases of the window ({latency_run}, extracted monitor). The worst "
+               "latency, {latency:.2f} us at {latency_corner}, comes with a step just before a gate closes, where "
+               "the partial window ends short of the threshold.")
+LATENCY_KEPT = ("The plot is a step from 4 to 50 uA at eight phases of the window from {latency_run}, which was not "
+                "run again on the extracted monitor. The worst latency comes with a step just before a gate closes, "
+                "where the partial window ends short of the threshold.")
 
 
 def main():
     parser = argparse.ArgumentParser(description="hardfaultsense datasheet")
     parser.add_argument("--runs", default="build/signoff", help="folder of the signoff runs")
-    parser.add_argument("--latency", default="build/latency_phase", help="make latency-phase run")
+    parser.add_argument("--latency", help="make latency-phase run; without it the latency plot is kept")
     parser.add_argument("--fit", default="model/fit.json")
     parser.add_argument("--run-name", required=True, help="name of the run, for the text")
     parser.add_argument("--latency-name", required=True, help="name of the latency run, for the text")
     parser.add_argument("--model-name", required=True, help="name of the model run, for the text")
+    parser.add_argument("--trim", default="build/onset_trim", help="make onset-trim run")
+    parser.add_argument("--trim-name", required=True, help="name of the onset-trim run, for the text")
+    parser.add_argument("--slew", default="build/supply_slew", help="make supply-slew run")
+    parser.add_argument("--slew-name", required=True, help="name of the supply-slew run, for the text")
     parser.add_argument("--out", default="doc")
     arguments = parser.parse_args()
     try:

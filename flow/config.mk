@@ -5,7 +5,7 @@ export COUNTER_FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export VERILOG_FILES = $(abspath $(COUNTER_FLOW_DIR)/../rtl/hfs_counter.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(COUNTER_FLOW_DIR)/hfs_counter.sdc
-export ABC_CLOCK_PERIOD_IN_PS = 3295
+export ABC_CLOCK_PERIOD_IN_PS = 2260
 
 # The post-tree script reads the SDC again, and the flow unsets SDC_FILE by then.
 export COUNTER_SDC_FILE = $(SDC_FILE)

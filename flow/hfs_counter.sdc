@@ -1,16 +1,30 @@
 current_design hfs_counter
 
 # clocks
-# ring_clk runs 20% above the copy clamp's frequency at ff_cold (252.9 MHz), with
-# the shortest high time that the hard-short bench measured at the squarer output.
+# ring_clk is timed at the fastest that the ring makes on each process, as period,
+# shortest high and shortest low time in ns. fast: the hard-short burst at ff before
+# the clamp settles (hardshort bench), whose high and low times add up to 2.26 ns.
+# slow: the settled clamp at ss with 1.32 V and -40 C, 323.9 MHz, the fastest ss
+# case of make crossings. The tree is built at the fast figure, and each Liberty
+# corner is timed at its own.
+array set ring_phases {
+    fast {2.26 0.98 1.28}
+    slow {3.088 1.063 1.447}
+}
+set ring_corner fast
+if {[info exists ::env(RING_CORNER)]} {
+    set ring_corner $::env(RING_CORNER)
+}
+lassign $ring_phases($ring_corner) ring_period ring_high ring_low
 create_clock -name clk_ref -period 100 [get_ports clk_ref]
-create_clock -name ring_clk -period 3.295 -waveform {0 0.98} [get_ports ring_clk]
+create_clock -name ring_clk -period $ring_period -waveform [list 0 $ring_high] [get_ports ring_clk]
 
-# A second clock on the ring port carries the shortest measured low time (1.28 ns),
-# so that the pulse-width checks of the ring flops see both short phases. It is
-# created once the tree is built, because two clocks on one port stop the tree builder.
+# A second clock on the ring port carries the shortest low time, so that the
+# pulse-width checks of the ring flops see both short phases. It is created once
+# the tree is built, because two clocks on one port stop the tree builder.
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    create_clock -name ring_clk_low -period 3.295 -waveform {0 2.015} -add [get_ports ring_clk]
+    create_clock -name ring_clk_low -period $ring_period -waveform [list 0 [expr {$ring_period - $ring_low}]] \
+        -add [get_ports ring_clk]
     set_clock_groups -name ring_pulse_width -physically_exclusive \
         -group [get_clocks ring_clk] -group [get_clocks ring_clk_low]
     set_propagated_clock [all_clocks]

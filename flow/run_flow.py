@@ -15,8 +15,9 @@ TIMING_SCRIPT = FLOW / "time_routed.tcl"
 DESIGN_PATH = Path("ihp-sg13g2") / "hfs_counter" / "base"
 RING_CLOCKS = {"ring_clk", "ring_clk_low"}
 
-# check, Liberty corner of the flow, report prefix
-SESSIONS = [("setup", "SLOW_LIB_FILES", "slow"), ("hold", "FAST_LIB_FILES", "fast")]
+# check, Liberty, report prefix and the process whose fastest ring_clk is timed
+SESSIONS = [("setup", "SLOW_LIB_FILES", "slow", "slow"), ("hold", "FAST_LIB_FILES", "fast", "fast"),
+            ("setup", "FAST_LIB_FILES", "fast_setup", "fast")]
 
 NUMBER = r"-?\d+(?:\.\d+)?"
 SLACK_LINE = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
@@ -150,13 +151,13 @@ def make(flow_home, work, cores, *targets, log):
 
 
 def liberty_files(flow_home, work, cores, log):
-    make(flow_home, work, cores, *(f"print-{name}" for _, name, _ in SESSIONS), log=log)
+    make(flow_home, work, cores, *(f"print-{name}" for name in sorted({name for _, name, _, _ in SESSIONS})), log=log)
     files = {}
     for line in Path(log).read_text().splitlines():
         match = re.match(r"^(\w+_LIB_FILES): (\S+)\s*$", line)
         if match:
             files[match.group(1)] = match.group(2)
-    for _, name, _ in SESSIONS:
+    for _, name, _, _ in SESSIONS:
         if name not in files or not Path(files[name]).is_file():
             raise SystemExit(f"{name} not found through the flow's configuration")
     return files
@@ -183,13 +184,14 @@ def main():
     results = orfs / "results" / DESIGN_PATH
     libraries = liberty_files(flow_home, orfs, args.cores, log=timing / "liberty.log")
 
-    for check, library, prefix in SESSIONS:
+    for check, library, prefix, ring in SESSIONS:
         environment = dict(os.environ,
                            ROUTED_ODB=str(results / "6_final.odb"),
                            ROUTED_SPEF=str(results / "6_final.spef"),
                            CORNER_LIBERTY=libraries[library],
                            COUNTER_SDC_FILE=str(SDC),
                            TIMING_CHECK=check,
+                           RING_CORNER=ring,
                            REPORT_PREFIX=str(timing / prefix))
         with open(timing / f"{prefix}.log", "w") as output:
             result = subprocess.run(["openroad", "-no_init", "-exit", "-threads", str(args.cores),
@@ -200,19 +202,21 @@ def main():
 
     try:
         violations = route_violations(read_report(orfs / "logs" / DESIGN_PATH / "5_2_route.log"))
-        for _, _, prefix in SESSIONS:
+        for _, _, prefix, _ in SESSIONS:
             check_parasitics(read_report(timing / f"{prefix}_parasitics.rpt"))
         setup = worst_slack(read_report(timing / "slow_paths.rpt"))
+        fast_setup = worst_slack(read_report(timing / "fast_setup_paths.rpt"))
         hold = worst_slack(read_report(timing / "fast_paths.rpt"))
         pulse = min(pulse_width_slack(read_report(timing / f"{prefix}_pulse.rpt"))
-                    for _, _, prefix in SESSIONS)
-        gray = gray_bus_slack(read_report(timing / "slow_gray.rpt"))
+                    for _, _, prefix, _ in SESSIONS)
+        gray = min(gray_bus_slack(read_report(timing / f"{prefix}_gray.rpt")) for prefix in ("slow", "fast_setup"))
         cells, area = design_summary(read_report(timing / "slow_design.rpt"))
     except ReportError as error:
         raise SystemExit(f"flow reports: {error}")
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.3f}")
+    print(f"fast_setup_slack_ns = {fast_setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")
     print(f"min_pulse_width_slack_ns = {pulse:.3f}")
     print(f"gray_bus_slack_ns = {gray:.3f}")

@@ -4,6 +4,8 @@ import pya
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
           "Metal5": 67, "pSD": 14, "NWell": 31, "TopMetal1": 126}
+# GDS attribute that carries a drawn device's schematic name
+DEVICE_PROPERTY = 1
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 
@@ -37,11 +39,16 @@ class Block:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(LAYERS[layer], 25)).insert(pya.DText(text, snap(x), snap(y)))
 
-    def place(self, name, params, x, y, rotation=0):
+    def place(self, name, params, x, y, rotation=0, device=None):
+        # device names the schematic instance, kept as a GDS property for the matching check
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             raise RuntimeError(f"no PCell {name}: set KLAYOUT_PATH to the kit's klayout folder")
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
+        array = pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y)))
+        if device:
+            self.top.insert(array, self.layout.properties_id([[DEVICE_PROPERTY, device]]))
+        else:
+            self.top.insert(array)
         return cell
 
     def via(self, x, y, bottom="Metal1", upper="Metal2", columns=1, rows=1, upright=False):
@@ -82,7 +89,7 @@ class Block:
 class Mos:
     # a PCell transistor, strips are its source and drain columns, left to right
 
-    def __init__(self, block, kind, w, l, x, y, fingers=1):
+    def __init__(self, block, kind, w, l, x, y, fingers=1, device=None):
         if abs(w * 100 - round(w * 100)) > 1e-6:
             raise ValueError(f"finger width {w} um is off the 10 nm grid")
         self.block = block
@@ -93,7 +100,7 @@ class Mos:
         start = 0.37 if narrow else 0.34
         height = max(w, 0.3)
         self.width = fingers * pitch + 0.30
-        block.place(kind, {"w": microns(w * fingers), "l": microns(l), "ng": str(fingers)}, x, y)
+        block.place(kind, {"w": microns(w * fingers), "l": microns(l), "ng": str(fingers)}, x, y, device=device)
         self.strips = [pya.DBox(self.x + k * pitch + 0.07, self.y, self.x + k * pitch + 0.23, self.y + height)
                        for k in range(fingers + 1)]
         self.gates = [(self.x + k * pitch + start, self.x + k * pitch + start + l) for k in range(fingers)]

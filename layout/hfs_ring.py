@@ -56,12 +56,13 @@ class Stack:
     # single-finger devices in a column, rows of None are dummies tied to vss
     # widths maps a row name to a narrower finger, centred in the row's pitch
 
-    def __init__(self, kind, w, l, x, y, rows, widths=None):
+    def __init__(self, kind, w, l, x, y, rows, widths=None, devices=None):
         self.pitch = w + GAP
         self.rows = rows
         sizes = [(widths or {}).get(name, w) for name in rows]
-        self.fingers = [Mos(block, kind, size, l, x, y + k * self.pitch + (w - size) / 2)
-                        for k, size in enumerate(sizes)]
+        devices = devices or [None] * len(rows)
+        self.fingers = [Mos(block, kind, size, l, x, y + k * self.pitch + (w - size) / 2, device=device)
+                        for k, (size, device) in enumerate(zip(sizes, devices))]
         self.x, self.y, self.width = snap(x), snap(y), unit_x(l)
         self.top = self.fingers[-1].top
         g0, g1 = self.fingers[0].gates[0]
@@ -161,6 +162,7 @@ COPY_PATTERN = [
     "CMC.MCM",
 ]
 COPY_DRAIN = {"M": "cascode", "C": "base", "0": "leg0", "1": "leg1", "2": "leg2", "3": "leg3"}
+COPY_DEVICE = {"M": "xmnm", "C": "xmnc", "0": "xmnt0", "1": "xmnt1", "2": "xmnt2", "3": "xmnt3"}
 DRAIN_SLOTS = ["base", "cascode", "leg3", "leg2", "leg1", "leg0"]
 SOURCE_SLOTS = [None, None, "foot_copy", "foot_mirror"]
 
@@ -177,7 +179,8 @@ for c in range(-1, columns + 1):
         rows = [None] + [None if letter == "." else letter for letter in letters] + [None]
     else:
         rows = [None] * (len(COPY_PATTERN) + 2)
-    copy_stacks.append((c, Stack("nmos", copy_w, copy_l, x, Y_COPY, rows)))
+    copy_stacks.append((c, Stack("nmos", copy_w, copy_l, x, Y_COPY, rows,
+                                 devices=[COPY_DEVICE.get(letter) for letter in rows])))
     if c < columns:
         drains = c % 2 == 0
         copy_channels.append(Channel(x + unit_x(copy_l), DRAIN_SLOTS if drains else SOURCE_SLOTS))
@@ -312,7 +315,7 @@ dummy_tie(Mos(block, "nmos", cascode_w / 8, cascode_l, x, Y_ROW))
 x += unit_x(cascode_l) + 0.5
 cascode_pads = []
 for name in ("xmncc", "xmnmc", "xmnmc", "xmncc"):
-    unit = Mos(block, "nmos", cascode_w / 8, cascode_l, x, Y_ROW, fingers=4)
+    unit = Mos(block, "nmos", cascode_w / 8, cascode_l, x, Y_ROW, fingers=4, device=name)
     source, drain = ("base", "icopy") if name == "xmncc" else ("cascode", "starve")
     for k, strip in enumerate(unit.strips):
         if k % 2 == 0:
@@ -421,10 +424,11 @@ OUT_SLOTS = ["bleed", "iref", "vss", "out1", "vss", "out2", "vss", "out3", "vss"
 bleed_w, bleed_l = SIZES["bleeder"]
 BLEED_WEAK = {name: w / 2 for name, w in SIZES["bleeder_weak"].items()}
 x_bleed = X_COPY + 1.4
-bleed_left = Stack("nmos", bleed_w / 2, bleed_l, x_bleed, Y_BAND, [None] + BLEED_ROWS[0] + [None], BLEED_WEAK)
+bleed_left = Stack("nmos", bleed_w / 2, bleed_l, x_bleed, Y_BAND, [None] + BLEED_ROWS[0] + [None], BLEED_WEAK,
+                   [None] + [f"xm{name}a" for name in BLEED_ROWS[0]] + [None])
 out_channel = Channel(x_bleed + unit_x(bleed_l), OUT_SLOTS)
 bleed_right = Stack("nmos", bleed_w / 2, bleed_l, out_channel.x + out_channel.width, Y_BAND,
-                    [None] + BLEED_ROWS[1] + [None], BLEED_WEAK)
+                    [None] + BLEED_ROWS[1] + [None], BLEED_WEAK, [None] + [f"xm{name}b" for name in BLEED_ROWS[1]] + [None])
 bleed_top = bleed_left.top
 band_tie = snap(bleed_top + 0.8)
 bleed_edge = bleed_right.x + bleed_right.width
@@ -505,8 +509,8 @@ STARVE_PITCH = 3.1
 class Finger:
     # a single-finger pmos turned a quarter, strips along its lower and upper edges
 
-    def __init__(self, w, l, x, y):
-        place("pmos", {"w": microns(w), "l": microns(l), "ng": "1"}, x + w, y, 1)
+    def __init__(self, w, l, x, y, device=None):
+        place("pmos", {"w": microns(w), "l": microns(l), "ng": "1"}, x + w, y, 1, device=device)
         self.left, self.right, self.y = snap(x), snap(x + w), snap(y)
         self.low = pya.DBox(self.left, self.y + 0.07, self.right, self.y + 0.23)
         self.high = pya.DBox(self.left, self.y + l + 0.45, self.right, self.y + l + 0.61)
@@ -531,7 +535,8 @@ for k, names in enumerate(STARVE_ROWS):
         w = SIZES["replica"][0] if short else starve_w
         # the replica and its dummy sit at the channel's edge, their gates carried out to the bar
         left = x0 + starve_w - w if (short and k == 0) else x0
-        finger = Finger(w, starve_l, left, y)
+        device = None if name in ("D", "Dq") else f"xm{name}" + ("" if short else "ab"[k])
+        finger = Finger(w, starve_l, left, y, device)
         if short:
             rect("GatPoly", min(bar[0], finger.left), finger.gate[0], max(bar[1], finger.right), finger.gate[1])
         drain, source = (finger.high, finger.low) if k == 0 else (finger.low, finger.high)

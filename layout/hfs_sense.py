@@ -9,8 +9,8 @@ from drawing import Block, Mos, microns, snap, unit_x  # noqa: E402
 SIZES = {
     "header": (4.0, 2.4),       # each of xmh0..xmh9, xms and the two row dummies
     "xmc": (12.0, 1.5),         # a finger of xmc, six in all
-    "sink": (33.0, 11.0),       # xmtd, xmt, xmfs1, xmfs2
-    "footer": (2.0, 0.13),      # xmfd, xmft, xmfdom, xmfsd
+    "sink": (33.0, 11.0),       # xmt and xmtd, each of xmfs1 and xmfs2 drawn as two halves
+    "footer": (2.0, 0.13),      # xmft and xmfd, xmfdom and xmfsd as halves under the sink halves
     "follower": (11.0, 18.0),   # xmf1, xmf2, each drawn as two halves
     "pair": (5.6, 42.0),        # xmi1, xmi2, each drawn as two halves
     "load": (12.0, 6.0),        # a finger of xml1 and xml2, six each
@@ -56,13 +56,13 @@ def pad_stub(net, pad, end):
     stub(net, pad.left + 0.2 if end == "left" else pad.right - 0.2, pad.center().y, False)
 
 
-def matched_stack(kind, name, x, y, gaps):
+def matched_stack(kind, name, x, y, gaps, devices):
     # halves of a matched pair, A B B A from the bottom
     w, l = SIZES[name][0] / 2, SIZES[name][1]
     units = []
-    for gap in [0.0] + gaps:
+    for gap, device in zip([0.0] + gaps, devices):
         y += (w + gap) if units else 0.0
-        units.append(Mos(block, kind, w, l, x, y))
+        units.append(Mos(block, kind, w, l, x, y, device=device))
     return units
 
 
@@ -82,22 +82,34 @@ sink_gap = 1.6
 load_right = X_DEV + unit_x(SIZES["load"][1], LOAD_FINGERS)
 follower_x = snap(load_right + 2.34)
 follower_right = follower_x + unit_x(SIZES["follower"][1])
-width = max(X_ROW + 4 * sink_x + 3 * sink_gap + 1.6, lines["sd"] + 0.85, follower_right + 1.8)
+# tail, the follower sinks' halves as A B B A, and the diode
+SINK_ROW = ["xmt", "xmfs1a", "xmfs2a", "xmfs2b", "xmfs1b", "xmtd"]
+SINK_DRAIN = {"xmt": "tail", "xmfs1a": "shift_dom", "xmfs1b": "shift_dom", "xmfs2a": "shift_sd", "xmfs2b": "shift_sd"}
+SINK_FOOTER = {"xmt": "xmft", "xmtd": "xmfd", "xmfs1a": "xmfdoma", "xmfs1b": "xmfdomb", "xmfs2a": "xmfsda",
+               "xmfs2b": "xmfsdb"}
+width = max(X_ROW + len(SINK_ROW) * (sink_x + sink_gap) + 1.6, lines["sd"] + 0.85, follower_right + 1.8)
 
 # sinks, mirrored from the iota diode, with their footers below
 tie("ptap1", 0, 0, width, 1.0)
 footer_y = 1.9
 sink_y = footer_y + SIZES["footer"][0] + 0.6
-sinks = [Mos(block, "nmos", sink_w, sink_l, X_ROW + k * (sink_x + sink_gap), sink_y) for k in range(4)]
-footers = [Mos(block, "nmos", *SIZES["footer"], s.x - unit_x(SIZES["footer"][1]) + 0.30, footer_y) for s in sinks]
-sink_drains = ["shift_dom", "tail", None, "shift_sd"]   # xmfs1, xmt, xmtd, xmfs2
+sinks, footers = [], []
+for k, name in enumerate(SINK_ROW):
+    # halves hang from the row's top edge, so one iota bar takes every gate
+    half = 2 if name in SINK_DRAIN and name != "xmt" else 1
+    x = X_ROW + k * (sink_x + sink_gap)
+    sinks.append(Mos(block, "nmos", sink_w / half, sink_l, x, sink_y + sink_w - sink_w / half, device=name))
+    footer_w, footer_l = SIZES["footer"]
+    footers.append(Mos(block, "nmos", footer_w / half, footer_l, x - unit_x(footer_l) + 0.30, footer_y,
+                       device=SINK_FOOTER[name]))
 iota_pads = [s.head("top")[0] for s in sinks]
-iota_bar = bar(iota_pads)
+# the bar runs on to the diode's drain at the row's right end
+iota_bar = bar(iota_pads, x1=sinks[-1].right.right)
 label("Metal1", "iota", iota_bar.left + 1.0, iota_bar.center().y)
-for k, (sink, footer) in enumerate(zip(sinks, footers)):
+for k, (name, sink, footer) in enumerate(zip(SINK_ROW, sinks, footers)):
     column(sink.left, footer.top - 0.1, sink.y + 0.1)
-    if sink_drains[k]:
-        strip_stub(sink_drains[k], sink.right, sink.top - 0.4 - 0.7 * k)
+    if name in SINK_DRAIN:
+        strip_stub(SINK_DRAIN[name], sink.right, sink.top - 0.4 - 0.7 * k)
     else:
         column(sink.right, sink.top - 0.1, iota_bar.top)
 pdb_bar = bar([f.head("bottom")[0] for f in footers])
@@ -107,18 +119,18 @@ reach["pdb"].append(pdb_bar.center().y)
 # the sinks are taller than the latch-up reach, so substrate ties run beside each,
 # joined to the bottom row on Metal2 under the pdb bar together with the footer sources
 for k, x in enumerate([s.x - 1.11 for s in sinks] + [sinks[-1].x + sink_x + 0.49]):
-    centre = tie("ptap1", x, sink_y, x + 0.62, sinks[0].top).center().x
+    centre = tie("ptap1", x, sink_y, x + 0.62, sinks[-1].top).center().x
     via(centre, sink_y + 0.4, upright=True)
     via(centre, 0.55, upright=True)
     right = centre + 0.105
-    if k < 4:
+    if k < len(footers):
         via(footers[k].left.center().x, footers[k].mid, upright=True)
         via(footers[k].left.center().x, 0.55, upright=True)
         right = footers[k].left.right + 0.025
     rect("Metal2", centre - 0.105, 0.4, right, sink_y + 0.545)
 
 # iota power-down switch above the bar
-mtpd = Mos(block, "nmos", *SIZES["xmtpd"], sinks[3].x + sink_x - 1.7, iota_bar.top + 0.56)
+mtpd = Mos(block, "nmos", *SIZES["xmtpd"], sinks[-1].x + sink_x - 1.7, iota_bar.top + 0.56)
 column(mtpd.right, iota_bar.bottom, mtpd.y + 0.1)
 pd_pad = mtpd.head("top")[0]
 label("Metal1", "pd", pd_pad.center().x, pd_pad.center().y)
@@ -135,9 +147,12 @@ band_f = band_f_tie + 1.7
 load_w, load_l = SIZES["load"]
 row_gap = 0.8
 load_y = snap(band_f + SIZES["clamp"][0] + 1.5)
-loads = [Mos(block, "pmos", load_w, load_l, X_DEV, load_y + k * (load_w + row_gap), LOAD_FINGERS) for k in range(2)]
+load_owners = ["xml1 xml2 xml2 xml1 xml1 xml2", "xml2 xml1 xml1 xml2 xml2 xml1"]
+loads = [Mos(block, "pmos", load_w, load_l, X_DEV, load_y + k * (load_w + row_gap), LOAD_FINGERS,
+             device=load_owners[k]) for k in range(2)]
 load_drains = [["load", "gc", "load", "gc"], ["gc", "load", "gc", "load"]]
-followers = matched_stack("nmos", "follower", follower_x, band_f, [1.92, 1.0, 1.92])
+followers = matched_stack("nmos", "follower", follower_x, band_f, [1.92, 1.0, 1.92],
+                          ["xmf1", "xmf2", "xmf2", "xmf1"])
 well_top = max(loads[-1].top, followers[-1].mid + 0.5)
 vdda_tie = tie("ntap1", load_right + 0.42, band_f, load_right + 1.42, well_top)
 vdda_left = tie("ntap1", X_DEV - 1.45, band_f, X_DEV - 0.45, well_top)
@@ -194,7 +209,7 @@ for k in (0, 2):
     rect("Metal1", strip.left, strip.bottom, column_metal.right, strip.top)
 
 # input pair, sources on the right
-pair = matched_stack("nmos", "pair", X_PAIR, band_i_tie + 1.7, [1.0, 1.0, 1.0])
+pair = matched_stack("nmos", "pair", X_PAIR, band_i_tie + 1.7, [1.0, 1.0, 1.0], ["xmi1", "xmi2", "xmi2", "xmi1"])
 pair_gates = ["shift_dom", "shift_sd", "shift_sd", "shift_dom"]   # xmi1, xmi2, xmi2, xmi1
 for k, unit in enumerate(pair):
     pad_stub(pair_gates[k], unit.head("top")[0], "right")
@@ -217,11 +232,15 @@ header_y = header_tie + 1.8
 mc_w, mc_l = SIZES["xmc"]
 mc = Mos(block, "pmos", mc_w, mc_l, X_ROW, header_y + header_w - mc_w, MC_FINGERS)
 row_x = mc.x + mc.width + 0.5
-row = [Mos(block, "pmos", header_w, header_l, row_x + k * (unit_x(header_l) + 0.3), header_y) for k in range(13)]
+ROW = ["xmhdum0"] + [f"xmh{k}" for k in range(5)] + ["xms"] + [f"xmh{k}" for k in range(5, 10)] + ["xmhdum1"]
+row = [Mos(block, "pmos", header_w, header_l, row_x + k * (unit_x(header_l) + 0.3), header_y, device=name)
+       for k, name in enumerate(ROW)]
 row_right = row[-1].x + row[-1].width
-vdd_tie = tie("ntap1", mc.x, header_y + header_w + 0.6, row_right, header_y + header_w + 1.6)
+# the tie row and the vdd_dom line carry the hard-short current, 0.73 mA at ff_cold, rated here for 1 mA
+vdd_tie = rect("Metal1", mc.x, header_y + header_w + 0.6, row_right, header_y + header_w + 2.0)
+tie("ntap1", mc.x, header_y + header_w + 0.6, row_right, header_y + header_w + 2.0)
 rect("pSD", mc.x - 0.18, header_y - 0.3, row_right + 0.18, header_y + header_w + 0.3)
-rect("NWell", mc.x - 0.31, header_y - 0.31, row_right + 0.31, header_y + header_w + 1.84)
+rect("NWell", mc.x - 0.31, header_y - 0.31, row_right + 0.31, header_y + header_w + 2.24)
 label("Metal1", "vdd", vdd_tie.left + 1.0, vdd_tie.center().y)
 
 y_vdd_dom = header_y + header_w - 1.1
@@ -239,8 +258,8 @@ gate_bar = bar(pads[1:12])
 for k in (3, 6, 9):
     x = pads[k].center().x
     rect("Metal1", x - 0.15, header_tie + 0.5, x + 0.15, gate_bar.top)
-rect("Metal2", row[1].right.center().x - 0.145, y_vdd_dom - 0.13,
-     max(row[11].right.center().x, lines["vdd_dom"]) + 0.145, y_vdd_dom + 0.13)
+rect("Metal2", row[1].right.center().x - 0.145, y_vdd_dom - 0.3,
+     max(row[11].right.center().x, lines["vdd_dom"]) + 0.145, y_vdd_dom + 0.3)
 via(lines["vdd_dom"], y_vdd_dom, "Metal2", "Metal3")
 reach["vdd_dom"].append(y_vdd_dom)
 label("Metal2", "vdd_dom", row[2].right.center().x, y_vdd_dom)

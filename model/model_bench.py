@@ -19,12 +19,9 @@ TOP_NETLIST = "analog/hfs_analog.spice"
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
-# ring alone: copy currents of the staircase, 45 to 100 uA sensed and the 50 uA reference
-STAIRCASE_A = (4.5e-6, 5.5e-6, 7.5e-6, 10e-6)
+# ring alone: copy currents of the staircase, 45 to 100 uA sensed, plateau and its window
+STAIRCASE = ((4.5e-6, 0.45e-6, 0.2e-6), (5.5e-6, 0.3e-6, 0.2e-6), (7.5e-6, 0.3e-6, 0.2e-6), (10e-6, 0.3e-6, 0.2e-6))
 RAMP_START_S = 3.6e-6             # release is done 3.5 us after en at 0.15 us, at ss_hot
-FIRST_PLATEAU_S = 0.45e-6
-PLATEAU_S = 0.3e-6
-FREQUENCY_WINDOW_S = 0.2e-6
 
 # ring held static
 REST_COPY_A = 1.0e-6              # under the weakest bleeder at every corner
@@ -38,20 +35,24 @@ STATIC_START_S = 3.4e-6
 STATIC_FIRST_S = 1.0e-6
 STATIC_PLATEAU_S = 0.6e-6
 STATIC_WINDOW_S = 0.1e-6
-SUPPLY_STEP_V = 0.12
 
 # sense stage: sensed plateaus and their lengths, long since the loop settles slowly
 # from a step, slowest at low current and ss_hot
 SENSED_A = (15e-6, 20e-6, 30e-6, 50e-6, 75e-6, 100e-6)
-SENSE_PLATEAU_S = (5.0e-6, 3.5e-6, 3.0e-6, 2.5e-6, 2.5e-6, 2.5e-6)
-SUPPLY_SENSED_A = 20e-6
+SENSE_PLATEAU_S = (5.0e-6, 3.5e-6, 3.0e-6, 3.0e-6, 3.0e-6, 3.0e-6)
 SENSE_WINDOW_S = 0.3e-6
 
-# reference run and noise
-REFERENCE_SENSED_A = 50e-6
-REFERENCE_SETTLE_S = 1.2e-6
-REFERENCE_SPAN_S = 0.4e-6
+# steady references of the whole circuit: sensed current and its window, the clamp last
+REFERENCE_SENSED_A = (25e-6, 50e-6, 100e-6)
+REFERENCE_CLAMP_SENSED_A = 300e-6
+# Each window opens once the sense loop has settled from the step, and the clamp's once its burst
+# is over: shorter waits read up to 30% off at ss_hot and ff_cold (doc/attempts/model_freq.md).
+REFERENCE_WINDOWS_S = ((4.4e-6, 6.0e-6), (7.8e-6, 8.2e-6), (9.8e-6, 10.1e-6), (11.0e-6, 11.3e-6))
 NOISE_SENSED_A = (45e-6, 100e-6)
+
+# grid of supply and temperature around the nominal point, never at the corner's own
+NOMINAL = (hfs_model.NOMINAL_VDD_V, hfs_model.NOMINAL_TEMP_C)
+NOMINAL_GRID = ((1.08, 27.0), (1.32, 27.0), (1.2, 85.0))
 
 # held-node configurations: (node held low, node held at v) for each measured stage
 CONFIGURATIONS = {
@@ -181,23 +182,23 @@ class Schedule:
 
 # ring frequency against copy current
 
-def ring_frequency(folder, top):
+def ring_frequency(folder, top, name):
+    """Ring frequency at each plateau of the staircase."""
+    plateaus = STAIRCASE
     schedule = [(0, 0), (1.0e-6, 0), (1.5e-6, REST_COPY_A), (RAMP_START_S, REST_COPY_A)]
     windows = []
     time = RAMP_START_S + 0.1e-6
-    for index, copy in enumerate(STAIRCASE_A):
-        length = FIRST_PLATEAU_S if index == 0 else PLATEAU_S
-        if index == 0:
-            schedule.append((time, copy))
-        else:
-            schedule += [(time, STAIRCASE_A[index - 1]), (time + 20e-9, copy)]
-        windows.append((copy, time + length - FREQUENCY_WINDOW_S, time + length))
+    previous = REST_COPY_A
+    for copy, length, window in plateaus:
+        schedule += [(time, previous), (time + 20e-9, copy)]
+        windows.append((copy, time + length - window, time + length))
         time += length
-    schedule.append((time, STAIRCASE_A[-1]))
+        previous = copy
+    schedule.append((time, previous))
     limit = [(0, 0), (RAMP_START_S - 50e-9, 0), (RAMP_START_S, 1)]
-    run(folder, "ring_frequency", dict(top, copy=pwl(schedule), limit=pwl(limit), stop=f"{time + 50e-9:.6g}"))
+    run(folder, "ring_frequency", dict(top, copy=pwl(schedule), limit=pwl(limit), stop=f"{time + 50e-9:.6g}"), name)
 
-    time_s, (clock, supply) = measure.read_columns(os.path.join(folder, "ring_frequency.txt"), 2)
+    time_s, (clock, supply) = measure.read_columns(os.path.join(folder, f"{name}.txt"), 2)
     level = supply[-1]
     edges = measure.hfs_wave.rising_edges(time_s, clock, 0.1 * level, 0.9 * level)
     return [(copy, measure.window_frequency(edges, start, stop)) for copy, start, stop in windows]
@@ -214,19 +215,16 @@ def static_start(vdd):
     return schedule, rest
 
 
-def trip_schedule(vdd, step):
-    """out4 ramped under stage 5 with tap held at mid-supply, at vdd and at the stepped supply."""
+def trip_schedule(vdd):
+    """out4 ramped under stage 5 with tap held at mid-supply."""
     schedule, rest = static_start(vdd)
-    starts = []
-    for name, supply in (("trip", vdd), ("trip_stepped", vdd + step)):
-        holds = dict(rest, hold5=0.5 * supply, hold4=0.1 * supply)
-        start = schedule.phase(name, 1.4e-6, copy=TRIP_COPY_A, supply=supply, enable=supply, **holds)
-        schedule.ramp("hold4", start + 0.4e-6, start + 1.4e-6, 0.6 * supply)
-        starts.append(start + 0.4e-6)
-    return schedule, starts
+    holds = dict(rest, hold5=0.5 * vdd, hold4=0.1 * vdd)
+    start = schedule.phase("trip", 1.4e-6, copy=TRIP_COPY_A, supply=vdd, enable=vdd, **holds)
+    schedule.ramp("hold4", start + 0.4e-6, start + 1.4e-6, 0.6 * vdd)
+    return schedule, start + 0.4e-6
 
 
-def static_schedule(vdd, step, trip, stepped_trip):
+def static_schedule(vdd, trip):
     schedule, rest = static_start(vdd)
 
     # every stage node is held at its successor's trip voltage, here stage 5's, and the held
@@ -254,10 +252,6 @@ def static_schedule(vdd, step, trip, stepped_trip):
     schedule.ramp("hold4", start + 0.4e-6, start + 0.5e-6, low)
     ramps = (start + 0.25e-6, start + 0.45e-6, (high - low) / 0.1e-6)
 
-    for index, name in enumerate(CONFIGURATIONS):
-        order = (LOW_COPY_A, HIGH_COPY_A) if index % 2 == 0 else (HIGH_COPY_A, LOW_COPY_A)
-        configuration(name, "_stepped", vdd + step, stepped_trip, order)
-
     holds = dict(rest, hold4=trip)
     schedule.phase("clamp_knee", STATIC_FIRST_S, copy=CLAMP_COPY_A[0], supply=vdd, enable=vdd, limit=0.0, **holds)
     schedule.phase("clamp", 1.6e-6, copy=CLAMP_COPY_A[1], supply=vdd, enable=vdd, **holds)
@@ -271,23 +265,20 @@ def static_run(folder, top, schedule, name):
     return time, {node: columns[node - 1] for node in range(1, 6)}, columns[5]
 
 
-def ring_static(folder, top, vdd, step):
-    schedule, starts = trip_schedule(vdd, step)
-    time, currents, held_voltage = static_run(folder, top, schedule, "ring_trip")
+def ring_static(folder, top, vdd, name):
+    """One grid point's block figures of the ring held static, at the supply and temperature of top's header."""
+    schedule, start = trip_schedule(vdd)
+    time, currents, held_voltage = static_run(folder, top, schedule, f"ring_trip_{name}")
 
     # the source on tap takes stage 5's pull-up less its bleeder and pull-down, which falls
     # through zero where out4 trips stage 5
-    trips = []
-    for start in starts:
-        span = [index for index, t in enumerate(time) if start <= t <= start + 1.0e-6]
-        if len(span) < 20:
-            raise BenchError("trip ramp has too few samples")
-        trips.append(measure.first_crossing([held_voltage[index] for index in span],
-                                            [currents[5][index] for index in span]))
-    trip, stepped_trip = trips
+    span = [index for index, t in enumerate(time) if start <= t <= start + 1.0e-6]
+    if len(span) < 20:
+        raise BenchError("trip ramp has too few samples")
+    trip = measure.first_crossing([held_voltage[index] for index in span], [currents[5][index] for index in span])
 
-    schedule, ramps = static_schedule(vdd, step, trip, stepped_trip)
-    time, currents, _ = static_run(folder, top, schedule, "ring_static")
+    schedule, ramps = static_schedule(vdd, trip)
+    time, currents, _ = static_run(folder, top, schedule, f"ring_static_{name}")
 
     def plateau(node, phase, tolerance=0.01):
         return measure.settled_mean(time, currents[node], schedule.end(phase), STATIC_WINDOW_S, tolerance, 5e-9)
@@ -308,7 +299,6 @@ def ring_static(folder, top, vdd, step):
     stages = crossings()
     bleed = [stages[stage][0] for stage in range(1, 6)]
     mirror = [stages[stage][1] for stage in range(1, 6)]
-    stepped = crossings("_stepped")
 
     rising_time, falling_time, slew = ramps
     rising = measure.value_at(time, currents[4], rising_time)
@@ -321,12 +311,10 @@ def ring_static(folder, top, vdd, step):
     return {
         "bleed_a": bleed,
         "mirror": mirror,
-        "onset_stage": bleed.index(max(bleed)) + 1,
         "trip_v": trip,
         "stage_capacitance_f": capacitance,
         "knee_copy_a": knee,
         "clamp_a": clamp,
-        "stepped_bleed_a": max(stepped[stage][0] for stage in range(1, 6)),
     }
 
 
@@ -429,34 +417,83 @@ def onset_reference(folder, top):
 
 
 def frequency_reference(folder, top):
-    fields = dict(top, settle=f"{REFERENCE_SETTLE_S:.6g}", span=f"{REFERENCE_SPAN_S:.6g}")
-    log = run(folder, "frequency_reference", fields)
-    first_edge = measure.read_figures(log, ["first_edge"])["first_edge"]
+    """Ring frequency of the whole circuit at each steady sensed current and at the clamp, a static ring
+    reading zero."""
+    levels = list(REFERENCE_SENSED_A) + [REFERENCE_CLAMP_SENSED_A]
+    points = [(0.0, 0.0), (0.5e-6, 0.0), (1.2e-6, levels[0])]
+    for (_, stop), level, following in zip(REFERENCE_WINDOWS_S, levels, levels[1:]):
+        points += [(stop, level), (stop + 20e-9, following)]
+    end = REFERENCE_WINDOWS_S[-1][1]
+    points.append((end, levels[-1]))
+    run(folder, "frequency_reference", dict(top, sensed=pwl(points), stop=f"{end + 20e-9:.6g}"))
     time, (clock, supply) = measure.read_columns(os.path.join(folder, "frequency_reference.txt"), 2)
     level = supply[-1]
     edges = measure.hfs_wave.rising_edges(time, clock, 0.1 * level, 0.9 * level)
-    start = first_edge + REFERENCE_SETTLE_S
-    middle = start + REFERENCE_SPAN_S / 2
-    stop = start + REFERENCE_SPAN_S
-    whole = measure.window_frequency(edges, start, stop)
-    drift = measure.window_frequency(edges, middle, stop) / measure.window_frequency(edges, start, middle) - 1
-    return whole, drift
+    frequencies = []
+    for start, stop in REFERENCE_WINDOWS_S:
+        inside = [edge for edge in edges if start <= edge <= stop]
+        frequencies.append(0.0 if len(inside) < 2 else measure.window_frequency(edges, start, stop))
+    return frequencies[:-1], frequencies[-1]
+
+
+def grid_points(vdd, temp):
+    """Three points that span supply and temperature, none at the corner's own: the corner's supply
+    and the corner's temperature each at the other's nominal value, and the nominal point itself."""
+    if abs(vdd - NOMINAL[0]) < 1e-6 and abs(temp - NOMINAL[1]) < 1e-6:
+        return list(NOMINAL_GRID)
+    if abs(vdd - NOMINAL[0]) < 1e-6 or abs(temp - NOMINAL[1]) < 1e-6:
+        raise BenchError(f"no grid for {vdd:g} V and {temp:g} C, which shares one axis with the nominal point")
+    return [NOMINAL, (vdd, NOMINAL[1]), (NOMINAL[0], temp)]
+
+
+def grid_header(folder, header, vdd, temp, name):
+    """The corner's header at another supply and temperature of the same process."""
+    with open(header) as handle:
+        lines = handle.read().splitlines()
+    found = {"temp": False, "vdd": False}
+    result = []
+    for line in lines:
+        if re.match(r"\.temp\s", line.strip(), re.IGNORECASE):
+            line, found["temp"] = f".temp {temp:g}", True
+        elif re.match(r"\.param\s+vdd\s*=", line.strip(), re.IGNORECASE):
+            line, found["vdd"] = f".param vdd={vdd:g}", True
+        result.append(line)
+    missing = [key for key, seen in found.items() if not seen]
+    if missing:
+        raise BenchError(f"{header}: no {' and no '.join(missing)} line to move to the grid point")
+    path = os.path.join(folder, f"header_{name}.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(result) + "\n")
+    return path
 
 
 # fit
 
-def fit_shape(points, bleed, capacitance, swing):
-    """Shape s and period offset from 1 / f = sum over stages of C V / (s (I - I_bleed,k)) + t_offset.
+def fit_shape(points, point):
+    """Dynamics s and period offset from 1 / f = sum over stages of C V_trip / (s m_k (I - I_bleed,k)) + t_offset.
 
-    1 / f is a line in the sum of C V / (I - I_bleed,k), of slope 1 / s and intercept t_offset.
+    1 / f is a line in the sum of C V_trip / (m_k (I - I_bleed,k)), of slope 1 / s and intercept t_offset.
     """
-    if min(copy for copy, _ in points) <= max(bleed):
+    if min(copy for copy, _ in points) <= max(point["bleed_a"]):
         raise BenchError("a staircase copy lies under the onset stage's bleeder")
-    charge = [sum(capacitance * swing / (copy - stage) for stage in bleed) for copy, _ in points]
+    charge = [sum(hfs_model.stage_rise_s(point["stage_capacitance_f"], point["trip_v"], mirror, copy, bleed)
+                  for bleed, mirror in zip(point["bleed_a"], point["mirror"])) for copy, _ in points]
     slope, intercept = measure.line_fit(charge, [1 / frequency for _, frequency in points])
     if slope <= 0:
         raise BenchError("ring frequency does not rise with the copy")
     return 1 / slope, intercept
+
+
+def grid_point(folder, top, vdd, temp, name):
+    """Every block figure of the model at one grid point, with the ring's staircase and its fit."""
+    point_top = dict(top, header=grid_header(folder, top["header"], vdd, temp, name))
+    static = ring_static(folder, point_top, vdd, name)
+    errors = sense_copy(folder, point_top, vdd, list(zip(SENSED_A, SENSE_PLATEAU_S)), f"sense_copy_{name}")
+    staircase = ring_frequency(folder, point_top, f"ring_frequency_{name}")
+    table = {"vdd_v": vdd, "temp_c": temp, "copy_error": {"sensed_a": list(SENSED_A), "error": errors}}
+    table.update({key: static[key] for key in ("bleed_a", "mirror", "trip_v", "stage_capacitance_f", "clamp_a")})
+    table["shape"], table["offset_s"] = fit_shape(staircase, table)
+    return table, static, staircase
 
 
 def main():
@@ -465,7 +502,6 @@ def main():
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     temp = float(env["SIGNOFF_TEMP"])
-    step = SUPPLY_STEP_V if vdd < 1.2 + 1e-6 else -SUPPLY_STEP_V
     top = {
         "header": env["SIGNOFF_HEADER"],
         "netlist": env["SIGNOFF_NETLIST"],
@@ -476,80 +512,76 @@ def main():
         raise BenchError(f"{top['step_limit']} is missing: run make osdi")
     write_spiceinit(folder, env["SIGNOFF_HEADER"])
 
-    static = ring_static(folder, top, vdd, step)
-    sense = {
-        "sensed_a": list(SENSED_A),
-        "error": sense_copy(folder, top, vdd, list(zip(SENSED_A, SENSE_PLATEAU_S)), "sense_copy"),
-        "stepped_error": sense_copy(folder, top, vdd + step, [(SUPPLY_SENSED_A, SENSE_PLATEAU_S[0])],
-                                    "sense_copy_stepped")[0],
-    }
-    staircase = ring_frequency(folder, top)
-    bleed = max(static["bleed_a"])
-    shape, offset = fit_shape(staircase, static["bleed_a"], static["stage_capacitance_f"], vdd)
-
-    copy_table = {"sensed_a": sense["sensed_a"], "error": sense["error"]}
-    jitter = []
-    for index, sensed in enumerate(NOISE_SENSED_A):
-        copy = sensed * (1 + hfs_model.interpolate(sensed, sense["sensed_a"], sense["error"])) / hfs_model.K
-        noise = stage_noise(folder, top, copy, static["trip_v"], temp, index)
-        # .noise takes an operating point, which must be the transient's state of stage 4
-        predicted = static["mirror"][3] * (copy - static["bleed_a"][3])
-        if abs(noise["net_current_a"] - predicted) > 0.1 * abs(predicted) + 50e-9:
-            raise BenchError(f"noise operating point: stage 4 passes {noise['net_current_a']:.4g} A "
-                             f"against {predicted:.4g} A in the transient")
-        jitter.append((copy, noise))
-
-    onset_transistors = onset_reference(folder, top)
-    f50_transistors, f50_drift = frequency_reference(folder, top)
+    # block simulations on the grid
+    points = grid_points(vdd, temp)
+    grid, staircases, knees = [], [], []
+    for index, (point_vdd, point_temp) in enumerate(points):
+        point, static, staircase = grid_point(folder, top, point_vdd, point_temp, f"grid{index}")
+        grid.append(point)
+        staircases.append(staircase)
+        knees.append(static["knee_copy_a"])
 
     table = {
         "vdd_v": vdd,
         "temp_c": temp,
-        "copy_error": copy_table,
-        "bleed_a": static["bleed_a"],
-        "trip_v": static["trip_v"],
-        "stage_capacitance_f": static["stage_capacitance_f"],
-        "swing_v": vdd,
-        "shape": shape,
-        "offset_s": offset,
-        "clamp_a": static["clamp_a"],
-        "jitter": {
-            "copy_a": [copy for copy, _ in jitter],
-            "charge_sigma_c": [noise["charge_sigma_c"] for _, noise in jitter],
-            "net_current_a": [noise["net_current_a"] for _, noise in jitter],
-        },
-        "supply": {"step_v": step, "sensed_a": SUPPLY_SENSED_A, "bleed_a": static["stepped_bleed_a"],
-                   "copy_error": sense["stepped_error"]},
-        "transistors": {"onset_a": onset_transistors, "f50_hz": f50_transistors},
+        "grid": grid,
+        "jitter": {"copy_a": [1.0], "charge_sigma_c": [0.0], "net_current_a": [1.0]},
+        "transistors": {"onset_a": 1.0, "sensed_a": list(REFERENCE_SENSED_A),
+                        "frequency_hz": [1.0] * len(REFERENCE_SENSED_A), "clamp_hz": 1.0},
     }
+    model = hfs_model.Model({corner: hfs_model.CornerFit(corner, table)})
+    here = model.at(corner)
+
+    # noise of one stage at the corner, with the copy and trip that the model gives there
+    jitter = []
+    for index, sensed in enumerate(NOISE_SENSED_A):
+        copy = model.copy_a(sensed, corner)
+        noise = stage_noise(folder, top, copy, here.trip_v, temp, index)
+        # .noise takes an operating point, which must be the model's state of stage 4
+        predicted = here.mirror[3] * (copy - here.bleed_a[3])
+        if abs(noise["net_current_a"] - predicted) > 0.1 * abs(predicted) + 50e-9:
+            raise BenchError(f"noise operating point: stage 4 passes {noise['net_current_a']:.4g} A "
+                             f"against {predicted:.4g} A in the model")
+        jitter.append((copy, noise))
+    table["jitter"] = {
+        "copy_a": [copy for copy, _ in jitter],
+        "charge_sigma_c": [noise["charge_sigma_c"] for _, noise in jitter],
+        "net_current_a": [noise["net_current_a"] for _, noise in jitter],
+    }
+
+    # the transistors at the corner's own supply and temperature
+    frequencies, clamp = frequency_reference(folder, top)
+    table["transistors"] = {"onset_a": onset_reference(folder, top), "sensed_a": list(REFERENCE_SENSED_A),
+                            "frequency_hz": frequencies, "clamp_hz": clamp}
     with open(os.path.join(folder, "corner_fit.json"), "w") as handle:
         json.dump({"corner": corner, "fit": table}, handle, indent=1)
     model = hfs_model.Model({corner: hfs_model.CornerFit(corner, table)})
 
-    onset_model = model.onset_a(corner)
-    f50_model = model.frequency_hz(REFERENCE_SENSED_A, corner)
-    residuals = [model.ring_frequency_hz(copy, corner) / frequency - 1 for copy, frequency in staircase]
-
+    # the plane through three points returns each point's own fit there
+    residuals = [model.ring_frequency_hz(copy, corner, *point) / frequency - 1
+                 for point, staircase in zip(points, staircases) for copy, frequency in staircase]
     figures = [
-        ("onset_error_pct", abs(onset_model / onset_transistors - 1) * 100),
-        ("freq_error_pct", abs(f50_model / f50_transistors - 1) * 100),
+        ("onset_error_pct", model.onset_error_pct(corner)),
+        ("freq_error_pct", model.freq_error_pct(corner)),
         ("count_error_lsb", model.count_error_lsb(corner)),
-        ("model_onset_ua", onset_model * 1e6),
-        ("transistor_onset_ua", onset_transistors * 1e6),
-        ("model_f50_mhz", f50_model / 1e6),
-        ("transistor_f50_mhz", f50_transistors / 1e6),
-        ("transistor_f50_drift_pct", f50_drift * 100),
-        ("model_clamp_mhz", model.clamp_frequency_hz(corner) / 1e6),
-        ("onset_stage", static["onset_stage"]),
-        ("bleed_ua", bleed * 1e6),
-        ("trip_mv", static["trip_v"] * 1000),
-        ("stage_capacitance_ff", static["stage_capacitance_f"] * 1e15),
-        ("shape", shape),
-        ("period_offset_ns", offset * 1e9),
+        ("model_onset_ua", model.onset_a(corner) * 1e6),
+        ("transistor_onset_ua", table["transistors"]["onset_a"] * 1e6),
+    ]
+    for where, predicted, measured, error in model.frequency_errors_pct(corner):
+        label = "clamp" if where == "clamp" else f"{where * 1e6:.0f}u"
+        figures += [(f"model_f{label}_mhz", predicted / 1e6), (f"transistor_f{label}_mhz", measured / 1e6),
+                    (f"freq_error_{label}_pct", error)]
+    figures += [
+        ("onset_stage", model.onset_stage(corner)),
+        ("bleed_ua", model.bleed_a(corner) * 1e6),
+        ("trip_mv", here.trip_v * 1000),
+        ("stage_capacitance_ff", here.stage_capacitance_f * 1e15),
+        ("shape", here.shape),
+        ("period_offset_ns", here.offset_s * 1e9),
         ("fit_residual_pct", abs(measure.worst(residuals)) * 100),
-        ("clamp_knee_copy_ua", static["knee_copy_a"] * 1e6),
-        ("clamp_copy_ua", static["clamp_a"] * 1e6),
-        ("copy_error_onset_pct", model.copy_error(onset_model, corner) * 100),
+        ("clamp_knee_copy_min_ua", min(knees) * 1e6),
+        ("clamp_copy_ua", here.clamp_a * 1e6),
+        ("copy_error_onset_pct", model.copy_error(model.onset_a(corner), corner) * 100),
         ("copy_error_50u_pct", model.copy_error(50e-6, corner) * 100),
         ("copy_error_100u_pct", model.copy_error(100e-6, corner) * 100),
         ("onset_supply_shift_ua", model.onset_supply_shift_a(corner) * 1e6),
@@ -557,11 +589,14 @@ def main():
         ("resistor_noise_ratio", jitter[0][1]["resistor_ratio"]),
         ("mos_noise_ratio", jitter[0][1]["mirror_ratio"]),
     ]
-    for stage, value in enumerate(static["bleed_a"], 1):
+    for stage, value in enumerate(here.bleed_a, 1):
         figures.append((f"bleed_stage{stage}_ua", value * 1e6))
-    for copy, frequency in staircase:
-        figures.append((f"ring_copy_{copy * 1e9:.0f}n_mhz", frequency / 1e6))
-    print("note: count_error_lsb is an estimate: quantization of 2 LSB plus 3 sigma of a jitter "
+    for index, staircase in enumerate(staircases):
+        for copy, frequency in staircase:
+            figures.append((f"grid{index}_ring_copy_{copy * 1e9:.0f}n_mhz", frequency / 1e6))
+    print(f"note: the model is fitted at {', '.join(f'{v:g} V and {t:g} C' for v, t in points)} of this process "
+          f"and judged at {vdd:g} V and {temp:g} C, a point it was not fitted on")
+    print("note: count_error_lsb is an estimate: quantization of 1 LSB plus 3 sigma of a jitter "
           "estimate from the .noise of one stage, since ngspice has no periodic noise analysis")
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -65,14 +65,15 @@ class WorstTest(unittest.TestCase):
 
 
 class ViewTest(unittest.TestCase):
-    def test_core_rows_of_the_whole_monitor_are_extracted(self):
-        self.assertEqual(datasheet.view("hardfaultsense", "freq_50u", "schematic"), "extracted core")
-        self.assertEqual(datasheet.view("hfs_ring", "freq_50u_drawn", "layout"), "extracted core")
+    def test_rows_of_the_whole_monitor_are_extracted(self):
+        self.assertEqual(datasheet.view("hardfaultsense", "freq_50u", "schematic"), "extracted monitor")
+        self.assertEqual(datasheet.view("hardfaultsense", "bias_startup", "configured"), "extracted monitor")
+        self.assertEqual(datasheet.view("hfs_ring", "freq_50u_drawn", "layout"), "extracted block")
 
-    def test_rows_without_the_core(self):
-        self.assertEqual(datasheet.view("hardfaultsense", "bias_startup", "schematic"), "schematic")
+    def test_rows_that_are_not_transistors(self):
         self.assertEqual(datasheet.view("hardfaultsense", "logic_bench", "configured"), "RTL")
         self.assertEqual(datasheet.view("hardfaultsense", "count_error", "schematic"), "model")
+        self.assertEqual(datasheet.view("hardfaultsense", "ring_clock_fast_setup", "configured"), "routed counter")
 
 
 class RunFolderTest(unittest.TestCase):
@@ -119,6 +120,70 @@ class RunFolderTest(unittest.TestCase):
             self.make_run(folder, {"monitor/ss_hot": "flag_latency_us = 4.04\n"})
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.latency_by_phase(folder)
+
+
+class MakeRunTest(unittest.TestCase):
+    def make_run(self, folder, logs, name="run.log"):
+        for relative, text in logs.items():
+            path = Path(folder) / "spec" / relative / name
+            path.parent.mkdir(parents=True)
+            path.write_text(text)
+
+    def test_onset_against_trim_code(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder, {"onset/tt_code_15": "onset_ua = 26.5\n", "onset/tt_code_0": "onset_ua = 14.1\n",
+                                   "onset/ff_hot_code_8": "onset_ua = 23.4\n"})
+            curves = datasheet.trim_onsets(folder)
+            self.assertEqual(curves["tt"], [(0, 14.1), (15, 26.5)])
+            self.assertEqual(curves["ff_hot"], [(8, 23.4)])
+
+    def test_trim_folder_without_code_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder, {"onset/tt": "onset_ua = 19.7\n"})
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.trim_onsets(folder)
+
+    def test_quiet_slew_in_either_order(self):
+        for order in (("2", "50", "10"), ("50", "10", "2")):
+            with tempfile.TemporaryDirectory() as folder:
+                windows = {"2": 0, "10": 0, "50": 1}
+                self.make_run(folder, {f"supply_slew/ss_hot_slew_{slew}": f"flagged_windows = {windows[slew]}\n"
+                                       for slew in order})
+                self.assertEqual(datasheet.quiet_slew(folder), (10.0, 50.0))
+
+    def test_slew_that_flags_below_a_quiet_one_bounds_the_limit(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder, {"supply_slew/ss_hot_slew_2": "flagged_windows = 0\n",
+                                   "supply_slew/ss_hot_slew_5": "flagged_windows = 2\n",
+                                   "supply_slew/ss_hot_slew_10": "flagged_windows = 0\n"})
+            self.assertEqual(datasheet.quiet_slew(folder), (2.0, 5.0))
+
+    def test_every_slew_flagged_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.make_run(folder, {"supply_slew/ss_hot_slew_2": "flagged_windows = 1\n"})
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.quiet_slew(folder)
+
+    def test_steady_references_from_the_model_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            text = "transistor_f25u_mhz = 8.7\ntransistor_f50u_mhz = 37.6\ntransistor_f100u_mhz = 92.7\n"
+            self.make_run(folder, {"model/tt": text}, name="command.log")
+            self.assertEqual(datasheet.steady_references(folder), {"tt": [(25, 8.7), (50, 37.6), (100, 92.7)]})
+            (Path(folder) / "spec" / "model" / "tt" / "command.log").write_text("transistor_f25u_mhz = 8.7\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.steady_references(folder)
+
+    def test_block_area_from_the_report(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = {cell: Path(folder) / cell for cell in datasheet.CONFIGS}
+            for cell in datasheet.DRAWN:
+                runs[cell].mkdir()
+                (runs[cell] / "report.json").write_text(
+                    '{"figures": {"%s.area_um2": 710.1, "%s.wiring_fF": 100.4}}' % (cell, cell))
+            self.assertEqual(datasheet.block_areas(runs)["hfs_sense"], (710.1, 100.4))
+            (runs["hfs_ctrl"] / "report.json").write_text('{"figures": {}}')
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.block_areas(runs)
 
 
 if __name__ == "__main__":

@@ -134,7 +134,7 @@ class ModelCases(unittest.TestCase):
         self.assertIn("localparam int SENSED_45UA_COUNT = 40;", text)
         self.assertIn("localparam int SENSED_100UA_PERIOD_PS = 12422;", text)
         self.assertIn("localparam int SENSED_100UA_COUNT = 128;", text)
-        self.assertIn("localparam int CLAMP_PERIOD_PS = 5556;", text)
+        self.assertIn("localparam int CLAMP_PERIOD_PS = 5618;", text)
         self.assertIn("localparam int CLAMP_COUNT = 255;", text)
         self.assertIn("localparam int CLAMP_TOLERANCE = 0;", text)
         self.assertIn("localparam int SLOW_COUNT = 1;", text)
@@ -154,10 +154,15 @@ class ModelCases(unittest.TestCase):
         with self.assertRaises(cases.ModelError):
             cases.load_model(self.module, self.fit)
 
+    def test_clamp_case_is_the_transistor_figure(self):
+        case = cases.clamp_case()
+        self.assertEqual(case["period_ps"], 5618)
+        self.assertEqual(case["count"], 255)
+        self.assertEqual(cases.clamp_case(100e6)["count"], 160)
+
     def test_clamp_faster_than_the_shortest_pulses_fails(self):
-        self.fit.write_text('{"tt": {"onset_a": 20e-6, "slope_hz_per_a": 1e12, "clamp_hz": 450e6}}')
         with self.assertRaises(ValueError):
-            cases.write_include(self.path / "cases.svh", self.module, self.fit)
+            cases.clamp_case(450e6)
 
     def test_count_out_of_range_fails(self):
         model = mock.Mock()

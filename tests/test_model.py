@@ -18,24 +18,46 @@ CASES = os.path.join(ROOT, "tests", "cases")
 BLEED = [1.8e-6, 1.6e-6, 1.8e-6, 2.0e-6, 1.4e-6]
 
 
-def corner_table(**changes):
-    """A plausible fit of one corner: 40 fF stages, 1.2 V, flat copy error."""
+GRID = [(1.2, 27.0), (1.08, 27.0), (1.2, -40.0)]
+
+
+def grid_table(vdd, temp, **changes):
+    """One grid point: 40 fF stages tripping at 0.4 V, unit mirrors, flat copy error."""
     table = {
-        "vdd_v": 1.2,
-        "temp_c": 27.0,
-        "copy_error": {"sensed_a": [15e-6, 20e-6, 50e-6, 100e-6], "error": [0.0, 0.0, 0.0, 0.0]},
+        "vdd_v": vdd,
+        "temp_c": temp,
         "bleed_a": list(BLEED),
+        "mirror": [1.0] * 5,
         "trip_v": 0.4,
         "stage_capacitance_f": 40e-15,
-        "swing_v": 1.2,
-        "shape": 3.0,
-        "offset_s": 0.0,
         "clamp_a": 16e-6,
-        "jitter": {"copy_a": [4.5e-6, 10e-6], "charge_sigma_c": [0.0, 0.0], "net_current_a": [2.5e-6, 8e-6]},
-        "supply": {"step_v": 0.12, "sensed_a": 20e-6, "bleed_a": 2.0e-6, "copy_error": 0.0},
-        "transistors": {"onset_a": 20e-6, "f50_hz": 38e6},
+        "shape": 1.0,
+        "offset_s": 0.0,
+        "copy_error": {"sensed_a": [15e-6, 20e-6, 50e-6, 100e-6], "error": [0.0, 0.0, 0.0, 0.0]},
     }
     table.update(changes)
+    return table
+
+
+def corner_table(grid=None, **changes):
+    """A plausible fit of a corner at 1.08 V and -40 C from three other points of its process.
+
+    Keyword arguments of a grid point's table apply to every grid point, top-level keys replace
+    their sections.
+    """
+    point_keys = {"bleed_a", "mirror", "trip_v", "stage_capacitance_f", "copy_error", "clamp_a", "shape", "offset_s"}
+    point_changes = {key: value for key, value in changes.items() if key in point_keys}
+    table = {
+        "vdd_v": 1.08,
+        "temp_c": -40.0,
+        "grid": grid or [grid_table(vdd, temp, **point_changes) for vdd, temp in GRID],
+        "jitter": {"copy_a": [4.5e-6, 10e-6], "charge_sigma_c": [0.0, 0.0], "net_current_a": [2.5e-6, 8e-6]},
+        "transistors": {"onset_a": 20e-6, "sensed_a": [25e-6, 50e-6, 100e-6],
+                        "frequency_hz": [7.5e6, 37.5e6, 100e6], "clamp_hz": 175e6},
+    }
+    for key in ("jitter", "transistors", "vdd_v", "temp_c"):
+        if key in changes:
+            table[key] = changes[key]
     return table
 
 
@@ -81,20 +103,115 @@ class LineFitTests(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.line_fit([1.0, 1.0], [2.0, 3.0])
 
+    def staircase(self, **changes):
+        model = model_of(**changes)
+        copies = [4.5e-6, 5.5e-6, 7.5e-6, 10e-6]
+        return [(copy, model.ring_frequency_hz(copy, "tt", 1.2, 27.0)) for copy in copies]
+
     def test_shape_and_period_offset_return(self):
-        model = model_of(shape=2.5, offset_s=1e-9)
-        points = [(copy, model.ring_frequency_hz(copy)) for copy in (4.5e-6, 5.5e-6, 7.5e-6, 10e-6)]
-        shape, offset = model_bench.fit_shape(points, BLEED, 40e-15, 1.2)
+        for offset in (1e-9, -1e-9):
+            shape, fitted = model_bench.fit_shape(self.staircase(shape=2.5, offset_s=offset), grid_table(1.2, 27.0))
+            self.assertAlmostEqual(shape, 2.5, places=9)
+            self.assertAlmostEqual(fitted * 1e9, offset * 1e9, places=6)
+
+    def test_mirror_and_trip_enter_the_shape(self):
+        # stages pulling up on twice the copy, and a trip twice as high, cancel
+        points = self.staircase(shape=2.5)
+        shape, _ = model_bench.fit_shape(points, grid_table(1.2, 27.0, mirror=[2.0] * 5, trip_v=0.8))
         self.assertAlmostEqual(shape, 2.5, places=9)
-        self.assertAlmostEqual(offset * 1e9, 1.0, places=6)
-        model = model_of(shape=2.5, offset_s=-1e-9)
-        points = [(copy, model.ring_frequency_hz(copy)) for copy in (4.5e-6, 5.5e-6, 7.5e-6, 10e-6)]
-        shape, offset = model_bench.fit_shape(points, BLEED, 40e-15, 1.2)
-        self.assertAlmostEqual(offset * 1e9, -1.0, places=6)
+        shape, _ = model_bench.fit_shape(points, grid_table(1.2, 27.0, mirror=[2.0] * 5))
+        self.assertAlmostEqual(shape, 1.25, places=9)
+
+    def test_stage_rise_known_answer(self):
+        # 40 fF to 0.4 V on twice the 1 uA excess
+        self.assertAlmostEqual(hfs_model.stage_rise_s(40e-15, 0.4, 2.0, 3e-6, 2e-6) / 8e-9, 1.0, places=12)
 
     def test_shape_rejects_a_copy_under_the_bleeder(self):
         with self.assertRaises(model_bench.BenchError):
-            model_bench.fit_shape([(1.5e-6, 1e6), (5e-6, 3e7)], BLEED, 40e-15, 1.2)
+            model_bench.fit_shape([(1.5e-6, 1e6), (5e-6, 3e7)], grid_table(1.2, 27.0))
+
+
+class GridTests(unittest.TestCase):
+    def linear_grid(self, trip, bleed):
+        return [grid_table(vdd, temp, trip_v=trip(vdd, temp), bleed_a=[bleed(vdd, temp)] * 5) for vdd, temp in GRID]
+
+    def test_plane_predicts_off_the_grid(self):
+        # trip follows the supply, the bleeders the temperature; a swap of the axes would miss both
+        model = hfs_model.Model({"ss": hfs_model.CornerFit("ss", corner_table(grid=self.linear_grid(
+            lambda vdd, temp: 0.1 + 0.25 * vdd, lambda vdd, temp: 2e-6 * (1 + 0.002 * (temp - 27)))))})
+        point = model.at("ss")
+        self.assertAlmostEqual(point.trip_v, 0.1 + 0.25 * 1.08, places=12)
+        self.assertAlmostEqual(point.bleed_a[0] / (2e-6 * (1 - 0.002 * 67)), 1.0, places=12)
+        point = model.at("ss", vdd=1.32, temp=85.0)
+        self.assertAlmostEqual(point.trip_v, 0.1 + 0.25 * 1.32, places=12)
+        self.assertAlmostEqual(point.bleed_a[0] / (2e-6 * (1 + 0.002 * 58)), 1.0, places=12)
+
+    def test_onset_follows_the_bleeders_over_temperature(self):
+        model = hfs_model.Model({"ss": hfs_model.CornerFit("ss", corner_table(grid=self.linear_grid(
+            lambda vdd, temp: 0.4, lambda vdd, temp: 2e-6 * (1 + 0.002 * (temp - 27)))))})
+        self.assertAlmostEqual(model.onset_a("ss") / (10 * 2e-6 * (1 - 0.002 * 67)), 1.0, places=9)
+        self.assertAlmostEqual(model.onset_a("ss", temp=85.0) / (10 * 2e-6 * (1 + 0.002 * 58)), 1.0, places=9)
+
+    def test_supply_shift_from_the_supply_slope(self):
+        # the bleeders rise 1 uA per volt, so 120 mV up moves the onset by 1.2 uA
+        model = hfs_model.Model({"ss": hfs_model.CornerFit("ss", corner_table(grid=self.linear_grid(
+            lambda vdd, temp: 0.4, lambda vdd, temp: 2e-6 + 1e-6 * (vdd - 1.08))))})
+        self.assertEqual(model.supply_step_v("ss"), 0.12)
+        self.assertAlmostEqual(model.onset_supply_shift_a("ss") / 1.2e-6, 1.0, places=6)
+
+    def test_dynamics_follow_temperature(self):
+        # the period offset falls 1 ns per 100 C; at 85 C it is 0.58 ns under its 27 C value
+        grid = [grid_table(vdd, temp, bleed_a=[2e-6] * 5, offset_s=1e-9 - 1e-11 * (temp - 27)) for vdd, temp in GRID]
+        model = hfs_model.Model({"ss": hfs_model.CornerFit("ss", corner_table(grid=grid))})
+        expected = 1 / (1 / 37.5e6 + 1e-9 - 0.58e-9)
+        self.assertAlmostEqual(model.frequency_hz(50e-6, "ss", vdd=1.2, temp=85.0) / expected, 1.0, places=9)
+
+    def test_grid_point_at_the_corner_fails(self):
+        grid = [grid_table(vdd, temp) for vdd, temp in [(1.2, 27.0), (1.08, 27.0), (1.08, -40.0)]]
+        with self.assertRaises(hfs_model.FitError):
+            hfs_model.CornerFit("ss", corner_table(grid=grid))
+
+    def test_grid_on_one_line_fails(self):
+        grid = [grid_table(vdd, temp) for vdd, temp in [(1.2, 27.0), (1.08, 27.0), (1.32, 27.0)]]
+        with self.assertRaises(hfs_model.FitError):
+            hfs_model.CornerFit("ss", corner_table(grid=grid))
+
+    def test_grid_points_of_the_bench(self):
+        self.assertEqual(model_bench.grid_points(1.08, -40.0), [(1.2, 27.0), (1.08, 27.0), (1.2, -40.0)])
+        self.assertEqual(model_bench.grid_points(1.32, 85.0), [(1.2, 27.0), (1.32, 27.0), (1.2, 85.0)])
+        self.assertEqual(model_bench.grid_points(1.2, 27.0), list(model_bench.NOMINAL_GRID))
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.grid_points(1.2, -40.0)
+
+    def test_grid_header_moves_supply_and_temperature(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = os.path.join(folder, "header.spice")
+            with open(header, "w") as handle:
+                handle.write("* ss\n.lib models.lib mos_ss\n.temp -40\n.param vdd=1.08\n")
+            path = model_bench.grid_header(folder, header, 1.2, 27.0, "grid0")
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            self.assertEqual(lines, ["* ss", ".lib models.lib mos_ss", ".temp 27", ".param vdd=1.2"])
+            with open(header, "w") as handle:
+                handle.write("* ss\n.temp -40\n")
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.grid_header(folder, header, 1.2, 27.0, "grid0")
+
+
+class ReferenceTests(unittest.TestCase):
+    def test_worst_frequency_error_in_either_order(self):
+        for measured in ([6.25e6 / 1.2, 37.5e6, 100e6 / 1.05], [6.25e6 / 1.05, 37.5e6, 100e6 / 1.2]):
+            reference = {"onset_a": 20e-6, "sensed_a": [25e-6, 50e-6, 100e-6], "frequency_hz": measured,
+                         "clamp_hz": 175e6}
+            model = model_of(bleed_a=[2e-6] * 5, transistors=reference)
+            errors = model.frequency_errors_pct("tt")
+            self.assertEqual([where for where, *_ in errors], [25e-6, 50e-6, 100e-6, "clamp"])
+            self.assertAlmostEqual(model.freq_error_pct("tt"), 20.0, places=6)
+
+    def test_static_transistors_against_a_running_model(self):
+        reference = {"onset_a": 20e-6, "sensed_a": [25e-6], "frequency_hz": [0.0], "clamp_hz": 175e6}
+        model = model_of(bleed_a=[2e-6] * 5, transistors=reference)
+        self.assertEqual(model.freq_error_pct("tt"), math.inf)
 
 
 class CrossingTests(unittest.TestCase):
@@ -222,7 +339,7 @@ class ModelTests(unittest.TestCase):
 
     def test_equal_bleeders_give_the_charge_law(self):
         model = model_of(bleed_a=[2e-6] * 5)
-        # f = s (I_copy - I_bleed) / (N C V) = 3 x 3 uA / (5 x 40 fF x 1.2 V)
+        # f = s m (I_copy - I_bleed) / (N C V_trip) = 3 uA / (5 x 40 fF x 0.4 V)
         self.assertAlmostEqual(model.frequency_hz(50e-6) / 37.5e6, 1.0, places=9)
         self.assertEqual(model.count(50e-6), 60)
 
@@ -253,12 +370,6 @@ class ModelTests(unittest.TestCase):
         model = model_of(jitter=jitter)
         expected = 1 + 3 * model.frequency_hz(100e-6) * 1e-15 / 3e-6
         self.assertAlmostEqual(model.count_error_lsb(), expected, places=9)
-
-    def test_supply_shift(self):
-        supply = {"step_v": 0.12, "sensed_a": 20e-6, "bleed_a": 2.1e-6, "copy_error": 0.05}
-        error = {"sensed_a": [15e-6, 100e-6], "error": [0.05, 0.05]}
-        self.assertAlmostEqual(model_of(supply=supply, copy_error=error).onset_supply_shift_a() / 1e-6, 1 / 1.05,
-                               places=9)
 
     def test_fit_with_no_period_fails(self):
         with self.assertRaises(hfs_model.FitError):

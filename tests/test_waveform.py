@@ -232,7 +232,7 @@ class HardshortPostTests(unittest.TestCase):
 
 
 class FreqPostTests(unittest.TestCase):
-    def chirp(self, frequency_of_current, step=0.25e-9):
+    def chirp(self, frequency_of_current, step=0.25e-9, duty=0.5):
         """Clock whose frequency follows the ramp of the freq deck."""
         time = []
         values = []
@@ -247,14 +247,14 @@ class FreqPostTests(unittest.TestCase):
             else:
                 frequency = frequency_of_current(100.0)
             phase = (phase + frequency * step) % 1.0
-            value = 1.0 if (frequency > 0 and phase < 0.5) else 0.0
+            value = 1.0 if (frequency > 0 and phase < duty) else 0.0
             time.append(t)
             values.append(SUPPLY * value)
             t += step
         return time, values
 
-    def measure(self, frequency_of_current):
-        time, values = self.chirp(frequency_of_current)
+    def measure(self, frequency_of_current, duty=0.5):
+        time, values = self.chirp(frequency_of_current, duty=duty)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "freq.txt")
             write_wrdata(path, time, values, [SUPPLY] * len(time))
@@ -265,6 +265,13 @@ class FreqPostTests(unittest.TestCase):
         self.assertAlmostEqual(figures["f50_mhz"], 25.0, delta=0.5)
         self.assertAlmostEqual(figures["f100_mhz"], 48.75, delta=1.0)
         self.assertEqual(figures["monotonic"], 1)
+
+    def test_clamp_pulse_widths(self):
+        # 50 MHz held past 100 uA, high for 30% of the period
+        figures = self.measure(lambda current: 0.5e6 * current, duty=0.3)
+        self.assertAlmostEqual(figures["fclamp_mhz"], 50.0, delta=1.0)
+        self.assertAlmostEqual(figures["high_clamp_ns"], 6.0, delta=0.3)
+        self.assertAlmostEqual(figures["low_clamp_ns"], 14.0, delta=0.3)
 
     def test_dip_is_not_monotonic(self):
         figures = self.measure(lambda current: 0.5e6 * (current - 10.0 if 70 <= current < 75 else current))

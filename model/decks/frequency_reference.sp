@@ -1,4 +1,4 @@
-hardfaultsense model reference, whole circuit at 50 uA sensed
+hardfaultsense model reference, whole circuit at steady sensed currents and at the clamp
 
 .include @header
 .include @netlist
@@ -19,18 +19,17 @@ rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
 rtrim3 trim_high trim3 1k
 
-* domain: 50 uA by 1.2 us, before the ring's release 2.0 to 2.7 us after en
-* At ss_hot the frequency still rises for about 1.2 us after the ring's first edge while
-* the sense loop settles from its start, so the frequency is taken after that.
+* domain: 25 uA by 1.2 us, before the ring's release 2.0 to 2.7 us after en, then
+* steps to 50 and 100 uA and to the clamp, each held until the sense loop settles
 * 100 pF of decap keeps the header time constant near 0.1 us.
-isense vdd_dom 0 pwl(0 0 0.5u 0 1.2u 50u)
+isense vdd_dom 0 pwl(@sensed)
 cdomain vdd_dom 0 100p
 
 xdut vdd vdda 0 vdd_dom en trim0 trim1 trim2 trim3 ring_clk hfs_analog
 cclock ring_clk 0 5f
 
 * step limit
-* 10 ns steps while the ring is held, 1 ns from its first edge on
+* 10 ns steps while the ring is held, 1 ns from its first edge or 4 us on
 .model step_limit step_limit unit=1n
 vlimit limit_gate 0 dc 0
 nlimit limit_gate 0 step_limit
@@ -41,19 +40,11 @@ nlimit limit_gate 0 step_limit
 pre_osdi @step_limit
 let high = 0.9 * supply_level
 stop when v(ring_clk) > $&high
-stop when time > 4.5u
-tran 0.2n 6.5u 0 10n
+stop when time > 4u
+tran 0.2n @stop 0 10n
 delete all
-let first_edge = time[length(time) - 1]
-if first_edge > 4.5u - 1n
-  echo "error: no ring edge within 4.5 us at 50 uA sensed"
-else
-  echo "first_edge = $&first_edge"
-  alter vlimit dc = 1
-  let finish = first_edge + @settle + @span
-  stop when time > $&finish
-  resume
-  wrdata @{output}.txt v(ring_clk) v(vdda)
-end
+alter vlimit dc = 1
+resume
+wrdata @{output}.txt v(ring_clk) v(vdda)
 .endc
 .end

@@ -19,6 +19,9 @@ PERIOD_MAX_PS = 2**31 - 1
 CLAMP_SHORT_HIGH_PS = 980
 CLAMP_SHORT_LOW_PS = 1280
 
+# settled clamp at tt, freq bench on the extracted core (CI at commit 169e496)
+CLAMP_TT_HZ = 178e6
+
 
 class ModelError(Exception):
     pass
@@ -89,13 +92,7 @@ def model_case(model, sensed_ua, corner):
     }
 
 
-def clamp_case(model, corner):
-    try:
-        frequency = float(model.clamp_frequency_hz(corner=corner))
-    except Exception as error:
-        raise ModelError(f"the model gives no clamp frequency at {corner}: {error}") from error
-    if frequency <= 0:
-        raise ModelError(f"the model's clamp frequency at {corner} is {frequency!r} Hz")
+def clamp_case(frequency=CLAMP_TT_HZ):
     period = period_ps(frequency)
     if period < CLAMP_SHORT_HIGH_PS + CLAMP_SHORT_LOW_PS:
         raise ValueError(
@@ -153,7 +150,7 @@ def include_text(sweep, clamp, slow, source, corner):
 def write_include(output, module_path, fit_path, corner="tt"):
     model = load_model(module_path, fit_path)
     sweep = [model_case(model, sensed_ua, corner) for sensed_ua in SENSED_UA]
-    text = include_text(sweep, clamp_case(model, corner), slow_case(), Path(fit_path).name, corner)
+    text = include_text(sweep, clamp_case(), slow_case(), Path(fit_path).name, corner)
     Path(output).write_text(text)
     return text
 

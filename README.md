@@ -47,11 +47,12 @@ vdd and vdda are separate pins so that the sensed copy, which flows from vdd thr
 |---|---|---|
 | hfs_sense | analog/hfs_sense.spice | header (ten 4 um by 2.4 um PMOS units) and sense unit, NMOS source-follower level shifters, five-transistor OTA with a strong-inversion NMOS pair and a 72 um by 6 um PMOS load, PMOS cascode MC (72 um by 1.5 um), 1 pF compensation at gc; drawn by layout/hfs_sense.py |
 | hfs_ring | analog/hfs_ring.spice | stacked copy diode whose lower device carries the four binary trim legs, cascoded NMOS copy mirror, PMOS starve line, replica copy clamp with its shunt and a 1.5 pF capacitor behind 19 kOhm, five split-load stages with 2 um by 2 um cap_cmim and graded bleeders (stage 4 at 1:1 with the bleeder diode, the others at 0.7 to 0.9), bleeder diode and its power-down switch, ring release; drawn by layout/hfs_ring.py |
-| hfs_bias | analog/hfs_bias.spice | beta-multiplier reference (1:4 NMOS pair in weak inversion, rsil) with start-up, outputs iref, iota and iclp of 2 uA |
-| hfs_squarer | analog/hfs_squarer.spice | self-biased, current-limited first inverter fed from an rppd replica, with twice the pull-down limit of the pull-up, then an inverter and a buffer |
+| hfs_bias | analog/hfs_bias.spice | beta-multiplier reference (1:4 NMOS pair in weak inversion, rsil of 64 equal segments) with start-up, outputs iref, iota and iclp of 2 uA; drawn by layout/hfs_bias.py |
+| hfs_squarer | analog/hfs_squarer.spice | self-biased, current-limited first inverter fed from an rppd replica of 30 equal segments, with twice the pull-down limit of the pull-up, then an inverter and a buffer; drawn by layout/hfs_squarer.py |
+| hfs_ctrl | analog/hfs_ctrl.spice | en buffer, pd and pdb drivers, the bypass PMOS (500 um by 0.3 um in 50 fingers) and its gate driver on vdd; drawn by layout/hfs_ctrl.py |
 | hfs_analog | analog/hfs_analog.spice | top netlist of the five blocks, included by the testbenches |
 | hfs_counter | rtl/hfs_counter.sv | window counter: 16-cycle gate, 3-cycle gap, Gray ring counter with asynchronous clear, en synchronizer, 32-cycle hold-off, saturation at 255 |
-| model | model/hfs_model.py | copy, onset, ring frequency with the clamp, count and count error, with parameters fitted per corner from the block simulations of model/model_bench.py (model/fit.json, written by make model) |
+| model | model/hfs_model.py | copy, onset, ring frequency with the clamp, count and count error as functions of sensed current, supply and temperature for each process, with parameters fitted from the block simulations of model/model_bench.py on a grid of supply and temperature (model/fit.json, written by make model) |
 | counter testbench | tests/logic/ | self-checking testbench around the model, Icarus reset test, and the runner of the logic bench |
 | counter flow | flow/ | the ihp-sg13g2 stock OpenROAD flow on hfs_counter (config.mk, hfs_counter.sdc) and the timing of the routed design at the slow and fast corners (run_flow.py) |
 
@@ -72,11 +73,17 @@ A hard short in the domain drives the header to its full current and the OTA sat
 
 ### Schematic conventions
 
-Every MOS is a kit subcircuit with its W, L and ng. Its junction areas and perimeters come from the kit's pre-layout estimate, which the sg13_lv subcircuits compute from W and ng when as and ad are left at zero. hfs_sense and hfs_ring are drawn, and every configuration simulates them from a capacitance-only extraction of their layout, so their netlists carry no estimated wire loads but do carry the layout's dummies. In hfs_bias, hfs_squarer and hfs_ctrl every net carries an estimated wire capacitance to vss (the cw_ capacitors), 1 to 5 fF for a net inside one device group and 7 to 12 fF for a line to many gates, and the nets between blocks carry 10 to 20 fF in hfs_analog. This follows from about 0.1 fF per um of Metal1 and Metal2 route over the run that the floor plan needs. Matched devices are separate instances, the drawn blocks' devices are written as the halves or fingers that the layout draws, and no subcircuit of the project carries m=.
+Every MOS is a kit subcircuit with its W, L and ng. Its junction areas and perimeters come from the kit's pre-layout estimate, which the sg13_lv subcircuits compute from W and ng when as and ad are left at zero. Every block is drawn, and every configuration simulates it from a capacitance-only extraction of its layout, so the block netlists carry no estimated wire loads but do carry the layout's dummies. The nets between blocks carry estimated wire loads of 10 to 20 fF in hfs_analog until a top level is drawn, from about 0.1 fF per um of Metal1 and Metal2 route over the run that the floor plan needs. Matched devices are separate instances, the drawn blocks' devices are written as the halves or fingers that the layout draws, and no subcircuit of the project carries m=. The segment chains of the two resistors (xrsil1 to xrsil64 in hfs_bias, xrrep1 to xrrep30 in hfs_squarer) are regular lists typed out to match the drawn segments.
+
+The extracted blocks' coupling capacitors nearly double the time that ngspice's default SPARSE solver takes a step, so the configurations set KLU, which takes them at about the cost of the schematic. The model bench's .noise deck sets SPARSE for itself, since KLU breaks .noise in this ngspice.
 
 ### Layout
 
-layout/hfs_sense.py and layout/hfs_ring.py are short KLayout scripts that place IHP's PCells one at a time and wire them by hand-coded paths, with the primitives that both use in layout/drawing.py. The header and sense units form one common-centroid row with MS at its centre and a dummy at each end. The OTA input pair, its load and the two followers are each drawn as halves or fingers in a common-centroid pattern. In the ring the lower copy diode, its trim legs and the mirror share one centroid in a 7 by 9 array of 1.5 um fingers with dummies around it, and the cascodes, the starve devices with the clamp replica, and the bleeder diode with its five bleeders each form a common-centroid group with dummies. The bleeders are two columns of halves on one pitch, mirrored, with the diode and stage 4's bleeder, the pair that sets the onset, at the same place beside the end dummies. The five stages are drawn alike, and their nodes carry 19.1 to 19.4 fF in the extraction. layout/rules.py measures the kit's rules LU.b and the wide-line spacing of Metal1 to TopMetal2 on both blocks, beside the kit's own deck. doc/hfs_sense.png (65.7 um by 95.4 um) and doc/hfs_ring.png (79.8 um by 74.7 um) are drawn from the GDS by layout/render.py (make layout-png).
+Each block is drawn by a short KLayout script of its own (layout/hfs_sense.py, hfs_ring.py, hfs_bias.py, hfs_squarer.py and hfs_ctrl.py) that places IHP's PCells one at a time and wires them by hand-coded paths, with the primitives that they share in layout/drawing.py. Every matched device is placed under its schematic name, which the GDS keeps as a property of the instance.
+
+The header and sense units form one common-centroid row with MS at its centre and a dummy at each end. The OTA input pair, its load and the two followers are each drawn as halves or fingers in a common-centroid pattern, and the follower sinks as halves in A B B A order at the middle of the sink row, with the tail and its diode outside them. The header row's tie and the vdd_dom line carry the hard-short current, 0.73 mA at ff_cold, and are sized for 1 mA. In the ring the lower copy diode, its trim legs and the mirror share one centroid in a 7 by 9 array of 1.5 um fingers with dummies around it, and the cascodes, the starve diode with the starve devices, and the bleeder diode with its five bleeders each form a common-centroid group with dummies. The clamp replica sits beside the starve group's centre, 3.82 um off it, with a dummy at its mirror place. The bleeders are two columns of halves on one pitch, mirrored, with the diode and stage 4's bleeder, the pair that sets the onset, at the same place beside the end dummies. The five stages are drawn alike, and their nodes carry 18.90 to 19.29 fF in the extraction. In the reference the 1:4 pair, its cascodes and the PMOS mirror with its outputs are common-centroid groups with dummies, and the rsil resistor is 64 equal straight segments with a dummy at each end. The squarer's replica diode is interleaved with the limiters that copy it, and its rppd resistor is 30 equal segments with a dummy at each end. The bypass is one row of 50 fingers whose vdd and vdd_dom straps on Metal2 are rated for its 2 mA.
+
+layout/rules.py checks each drawn block beside the kit's own deck. It measures the kit's rules LU.b and the wide-line spacing of Metal1 to TopMetal2, it checks that every matched group named in layout/BLOCK_groups.toml shares one gate-area centroid within a quarter of its gate pitch, and it checks that each high-current net named there reaches its devices from its port through metal and vias rated by the kit's current density for that current. The PNGs in doc/ are drawn from the GDS by layout/render.py (make layout-png).
 
 ## Results
 
@@ -138,17 +145,20 @@ The project's sign-off is `signoff`, a tool that the project needs and does not 
 | make sim-typ | the whole monitor with the counter, at 1.2 V and 27 C, on the bench domain of standard cells with and without a stuck-on NMOS, printing flag and count |
 | make test | the unit tests of the measurement scripts, then `signoff run` (what CI runs) |
 | make corners | the monitor testbench at the five corners |
-| make layout | the GDS of hfs_sense and hfs_ring from their scripts, with the project's own LU.b and wide-line spacing checks |
-| make layout-png | doc/hfs_sense.png and doc/hfs_ring.png from the GDS |
+| make gds | the GDS of every drawn block from its script, with the project's own checks of layout/rules.py |
+| make layout | make gds, then `signoff run` on every configuration of kind analog: DRC, LVS, extraction and the drawn block's bench |
+| make layout-png | a PNG of every drawn block in doc/ from its GDS |
 | make mc | the onset at the five corners over 40 mismatch samples each |
 | make mc-split | the onset sigma at ss_cold with mismatch on hfs_bias, hfs_sense or hfs_ring alone |
 | make onset-rate | the onset at tt, ss_cold and ff_hot at 0.2 and 0.05 uA/us |
-| make onset-trim | the onset at tt at trim codes 0, 7, 8, 9 and 15 |
+| make onset-trim | the onset at the five corners at trim codes 0, 4, 8, 12 and 15 |
+| make supply-slew | windows flagged on a quiet domain while vdd and vdda rise by 50 mV, at ss_hot, at several slews |
 | make latency-phase | the flag latency with the current step at eight phases of the window, at the five corners |
 | make crossings | ring, freq, loop, startup and monitor at ss with 1.32 V, ff with 1.08 V and the passives at the opposite corner |
 | make headroom | every OTA and copy-chain device's margin inside saturation, at the five corners |
 | make ring-op | the ring started from an operating point at 45 uA, with a 10 ns and a 1 ns step limit |
 | make model | the model bench at the five corners, then model/fit.json and the model's tables |
+| make model-crossings | the model bench at the crossings of make crossings, on the schematic |
 | make logic | the counter's testbench and reset test in Icarus, without signoff |
 | make flow | the counter through the stock flow, with its timing at the slow and fast corners |
 | make datasheet | doc/datasheet.md and its plots from the last signoff runs in build/signoff, make latency-phase and the model; installs matplotlib from PyPI into build/venv |

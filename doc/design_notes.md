@@ -131,3 +131,31 @@ Started from an operating point at 45 uA, with every node at the same voltage, t
 ## Frequency along the freq bench's ramp
 
 The freq bench reads the ring frequency in 5 uA bins along a ramp of 10 uA/us, and the sense loop lags the ramp. At tt it reads 32.9 MHz at 50 uA, while the model bench's steady run of the whole circuit at 50 uA reads 38.2 MHz, so the bins sit at a current a few uA lower than their label. The freq rows, a lower bound at 50 uA and monotonic rise, hold with that offset, and the model is judged against the steady run. The loop bench measures the loop's settling after a 4 to 50 uA step, with the copy taken against the header's own current: 1.36 (ff_cold) to 1.84 us (ff_hot), against the plan's 0.3 us (CI at commit 169e496), since the loop's unity-gain frequency is 0.1 MHz at 4 uA (pending list).
+
+## Sense stage redrawn
+
+Moving the follower sinks into one A B B A group at the middle of the sink row left the iota diode at the row's right end, past the last gate pad, so the iota bar stopped 0.18 um short of its drain and LVS found the diode's drain open. The bar now runs on to the diode's drain strip. The taller header tie, widened for the hard-short current, put its contacts where the kit's ntap drew Metal1 narrower than the tie, which left a 0.01 um notch to the right dummy's strap (M1.b) and that strap unconnected. The tie's Metal1 is now drawn over the whole tie (DRC and LVS in signoff run signoff/hfs_sense.toml).
+
+## Minimum Metal1 area on small devices
+
+The first DRC of the control block failed M1.d on the drain strips of its three 0.3 um NMOS, where a 0.16 um by 0.3 um strip with a via pad is under the kit's minimum area, and the reference failed it on the 0.15 um finger of xmhold for the same reason. The strips were extended by 0.15 um and the finger got a 0.21 um by 0.6 um pad.
+
+## Spacing in the drawn reference
+
+In the reference the rsil segments' EXTBlock came 0.24 um from the substrate row's pSD where the kit asks for 0.31 um (EXTB.c), the start-up PMOS row's pSD came 0.08 um from the ntap contacts (Cnt.g1), and Metal2 links between 0.2 um tracks and 0.29 um via pads left notches (M2.b). The substrate row and the PMOS row moved up by 0.1 and 0.2 um, and the tracks are 0.3 um wide so that the pads sit inside them.
+
+## Gate pads of narrow squarer fingers
+
+With the shared gate head, the pad of a short gate on a finger narrower than 0.3 um came 0.10 um from the finger's 0.3 um contact ends, under the 0.18 um Metal1 space, and the upright via on it reached towards the strips. The squarer's script moves such pads 0.08 um further out and uses flat vias on pads and gate bars. One NMOS and one PMOS riser at nearly the same x also overlapped on Metal2 in the shared channel, and the pbias line moved to the bottom of the channel.
+
+## Segmented resistors
+
+The reference's rsil was one 98.5 um device with 30 bends in the schematic, which the kit's PCell can't draw, and the squarer's rppd one 1200 um device. They are now 64 and 30 equal straight segments in series. The segments' contacted ends lower the squarer's replica current by 0.6% at tt and raise the reference currents by 0.35% at ss_cold, since the end resistance does not follow the sheet resistance's corner (schematic startup and squarer runs before and after).
+
+## Simulation time of the extracted monitor
+
+With all five blocks from their extraction, a ring bench at tt took 3 min 54 s against 2 min 5 s with hfs_bias, hfs_squarer and hfs_ctrl from their schematics, for the same number of time points. The extraction splits every multi-finger device into one instance a finger and adds about 900 coupling capacitors, most of them under 0.1 fF between the resistor segments, which fill the SPARSE solver's matrix. The KLU solver took the same run in 2 min 9 s, so the configurations set it. .noise stays on SPARSE, since KLU breaks it.
+
+## Reference settling once extracted
+
+On the extracted reference the currents overshoot to 2.46 uA at 1 us at tt and then settle, so settle_us rose from 0.16 to 0.37 us there. The schematic overshoots the same way at ss_cold, to 2.85 uA. The extraction adds the layout's junction areas and 35 to 67 fF of wiring on run, pg, nc and pgd, which slow the start-up loop. The row holds with 0.9 us of margin at ss_cold (signoff run signoff/hfs_bias.toml).
