@@ -359,6 +359,100 @@ The model, the window counter's testbench and reset test, and the counter's run 
      - model bench (count_error, stretch).
      - 1.13 to 1.19 LSB with the jitter estimate (make model at commit e15ac8b).
 
+Review of the drawn core
+------------------------
+
+The landing at commit 9cff774 was reviewed against the specification, the plan and its CI record, with the drawn core's GDS and extraction. Each finding below names the failing case that showed it. The fourth revision repairs them and draws hfs_bias, hfs_squarer and hfs_ctrl, so that every row of the whole monitor runs on all five blocks' extraction (the extracted monitor). "CI" here is the full run of .ci/run on a clean clone at commit 3fcc692.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 7 25 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - 1
+     - The model was a table per corner with no supply or temperature in it. At ff_hot its fitted shape (2.67) no longer tracked supply over trip voltage (5.73), so it could not be evaluated at ff with 1.08 V and -40 C.
+     - high
+     - Each static parameter of the model (bleeder currents, the stages' pull-up per copy, trip voltage, stage capacitance, static clamp and the copy error at each current) and the ring's dynamics s and t_0 is a plane in supply and temperature, fitted over three points of the corner's process that exclude the corner's own supply and temperature. The law puts the trip voltage, the bleeders and the mirrors in the equation, t_k = C V_trip / (s m_k (I - I_bleed,k)). make model-crossings runs the same bench at the crossings.
+     - model bench at every corner in CI (model_onset, model_freq); make model-crossings; model unit tests (a plane through linear data returns the off-grid value, a grid point at the corner fails).
+     - Model onset within {MO} of the transistors (CI). The crossings were not run at the model's final form (pending list, model_crossings). Five recorded attempts in doc/attempts/model_freq.md.
+   * - 2
+     - model_freq was judged at 50 uA alone, between staircase points of the fit, and the clamp was never compared: 167.1 MHz in the model against 178 MHz on the freq bench at tt.
+     - medium
+     - The figure is the worst of steady whole-circuit runs at 25, 50 and 100 uA and at the clamp (300 uA sensed), each read once the sense loop and the clamp have settled. The logic bench's clamp case is the freq bench's 178 MHz at tt on the extracted core (CI at commit 169e496).
+     - model bench at every corner in CI; logic bench.
+     - {MF} The row is unmet at the clamp and stands on the pending list (model_freq). logic.failures 0 (CI).
+   * - 3
+     - hfs_counter.sdc timed ring_clk at 303.5 MHz while make crossings read a settled clamp of 357.8 MHz and the hard-short burst reaches about 440 MHz.
+     - high
+     - The SDC takes the period and the shortest high and low times of each process from named runs: the fast Liberty at the ff burst of the hard-short bench (2.26 ns, 0.98 ns high, 1.28 ns low), the slow Liberty at the settled clamp of ss with 1.32 V and -40 C (make crossings' freq bench: 323.9 MHz, 1.063 ns high, 1.447 ns low, the highest ss figure). The flow builds the tree at the fast figure and times setup at both Liberty corners. The counter met both, so it is unchanged.
+     - flow bench in CI: setup at the slow and the fast corner (flow_setup, ring_clock_fast_setup), hold, pulse widths and the Gray bus.
+     - {FL} clamp_transient left the pending list.
+   * - 4
+     - make layout drew the GDS and ran the project's own rules, while DRC, LVS and the extracted re-simulation ran only inside make test.
+     - medium
+     - make gds draws every block and runs layout/rules.py; make layout runs ``signoff run`` on every configuration of kind analog after it.
+     - make layout.
+     - SIGNOFF PASS for hfs_sense, hfs_ring, hfs_bias, hfs_squarer and hfs_ctrl (make layout at the working tree of commit 3fcc692, and CI).
+   * - 5
+     - xmfs1 and xmfs2 sat 39.8 um apart at the ends of the sink row with no dummies. A 1% change in xmfs2 moved the copy at 20 uA from +0.28% to -7.05% (sense offset bench, tt, schematic).
+     - medium
+     - The follower sinks are halves (16.5 um by 11 um, each with its own footer half) in A B B A order at the middle of the sink row, with the tail and its diode at the ends.
+     - layout/rules.py (group "follower sinks"), LVS of hfs_sense.
+     - Gate centroids of the two sinks 0.000 um apart against a tolerance of 3.320 um; LVS match (make layout).
+   * - 6
+     - Moving MS to the end of the header row, 18.6 um off the header's centroid, passed DRC, LVS, extraction and header_drawn.
+     - medium
+     - layout/rules.py computes the gate-area centroid of each side of every matched group named in layout/BLOCK_groups.toml and fails where two sides lie more than a quarter of the group's gate pitch apart. The drawing scripts place every matched device under its schematic name, a property of the GDS instance.
+     - unit test that applies tests/cases/sense_off_centroid.patch to a copy, draws it and runs the check; the check on every block in make gds.
+     - The patched sense stage fails with its sides 18.6 um apart; every group of the five blocks reads 0.000 um (make gds).
+   * - 7
+     - vdd_dom left hfs_sense on a 0.26 um Metal2 line, which the kit's process specification (Maximum Current Densities) rates at 0.6 mA, while the hard short puts 0.73 mA through it at ff_cold.
+     - medium
+     - The vdd_dom line is 0.6 um of Metal2 and the header's vdd tie 1.4 um of Metal1, both rated for 1 mA. layout/rules.py checks that each high-current net named in the groups files joins its port to its devices through metal and vias rated for its current, the last hop to each device through one strap: vdd and vdd_dom at 1 mA in hfs_sense, at 2 mA in hfs_ctrl.
+     - layout/rules.py in make gds; unit tests (a neck in series fails, too few vias fail, a port on a narrow line fails).
+     - Every named net passes (make gds).
+   * - 8
+     - The datasheet had no onset against trim code, its frequency plot set the steady model beside a ramp that lags the sense loop, and its conditions of use did not say how steady the supply must be. A 50 mV step of vdd and vdda with 1 nF on vdd_dom and 4 uA raised the flag in one window at ss_hot (extracted core at 9cff774).
+     - medium
+     - The datasheet plots the onset against trim code at every corner (make onset-trim), the steady transistor points of the model bench beside the model, and names the view and the run in each caption. make supply-slew raises vdd and vdda by 50 mV at 2 to 500 mV/us at ss_hot with 1 nF and 4 uA on the domain.
+     - make onset-trim, make supply-slew, make datasheet.
+     - Onset from 13.62 (code 0) to 24.96 uA (code 15) at tt, a mean step of 3.79 (ss_cold) to 3.86% (ff_hot) of the untrimmed onset (make onset-trim at commit 3fcc692's working tree). No window flagged up to 20 mV/us, one at 50 and 500 mV/us (make supply-slew). A 50 mV rise at 20 mV/us puts 20 uA through the header for 2.5 us, which the slow sense loop and the 1.6 us gate absorb; a supply that keeps rising must stay under about 10 mV/us, where 1 nF draws 10 uA, inside the onset's margin over a 4 uA domain at ss_hot.
+   * - 9
+     - The clamp loop's stability was last shown on the ring before the graded bleeders (52.7 degrees), outside CI.
+     - medium
+     - A command bench breaks the loop at the shunt's gate in the extracted ring's netlist, which it gives a port of its own, and takes the loop gain by series voltage injection there, the gate being a far higher impedance than the clamp node's 1.5 pF. It runs at trim codes 0 and 15 and 20, 40 and 80 uA of copy, 13 s a corner, so it is a row of the project's own.
+     - clamp_loop bench at every corner in CI (clamp_loop_margin, at least 45 degrees); unit tests on the margin and the netlist edit.
+     - {CL}
+   * - 10
+     - The copy array's drain sides alternate by column, the README gave the stage nodes as 19.1 to 19.4 fF and called the starve group with the replica common-centroid, the model bench printed a quantization of 2 LSB, and copy_error had no out_of_reach records.
+     - low
+     - The README gives 18.90 to 19.29 fF (signoff extract of hfs_ring) and places the replica 3.82 um off the starve group's centre, the model bench prints 1 LSB, and copy_error carries five out_of_reach records. The drain sides are not redrawn.
+     - README; model bench; signoff/hardfaultsense.toml.
+     - The drain sides stand on the pending list (copy_array_drains).
+
+The three blocks drawn in this revision each have a configuration of kind analog with their locked row, and a planted layout fault: the bypass gate strap left on en_n (tests/faults/bypass_gate_on_en_n.patch), which LVS of hfs_ctrl reports. Two more faults were met while drawing them, the whole monitor's simulation time and the reference's slower settling once extracted (design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Locked row
+     - Worst over the five corners
+   * - hfs_bias
+     - bias_startup_drawn, at most 2 us
+     - {BS}
+   * - hfs_squarer
+     - freq_50u_squarer_drawn, at least 10 MHz
+     - {SQ}
+   * - hfs_ctrl
+     - bypass_drop_drawn, at most 30 mV
+     - {BY}
+
 CI time
 -------
 

@@ -25,8 +25,8 @@ MISMATCH_SPLIT = (
     ("hfs_sense", "OTA offset and header to sense mirror", 1.047e-6),
     ("hfs_ring", "copy, trim and bleeder mirrors", 0.418e-6),
 )
-# onset sigma at ss_cold over 40 samples with every block's mismatch, extracted core (make mc)
-MISMATCH_WHOLE = 1.55e-6
+# onset sigma at ss_cold over 40 samples with every block's mismatch, extracted monitor (CI at commit 3fcc692)
+MISMATCH_WHOLE = 1.13e-6
 MISMATCH_CORNER = "ss_cold"
 
 

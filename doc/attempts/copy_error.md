@@ -8,34 +8,19 @@ At 4 uA sensed the header drops about 3.5 mV at tt. A copy within 2% needs the s
 
 ## Attempt 1: strong-inversion pair straight on the inputs
 
-The NMOS input pair took vdd_dom and sd directly. Its gates sat at the top rail, the pair and its load went into triode, and the OTA gain was about 1.7. The copy error was tens of percent at every current. Fix: matched NMOS source-follower level shifters on both inputs.
+Recorded in doc/attempts/copy_error/attempt_1.md.
 
 ## Attempt 2: level shifters at W/L 1 (14 um by 14 um)
 
-| Sensed (uA) | 4 | 10 | 20 | 50 | 100 |
-|---|---|---|---|---|---|
-| Copy error (%) | 68.3 | 17.7 | 5.2 | -2.0 | -4.4 |
-| Worst OTA margin (mV) | 85 | 89 | 96 | 72 | 0.7 |
-
-The DC loop gain was 15 dB at 4 uA and the phase margin 68 degrees. The sweep read an input offset of 2.2 mV at 4 uA and -4.0 mV at 100 uA.
+Recorded in doc/attempts/copy_error/attempt_2.md.
 
 ## Attempt 3: OTA and cascode sizing, one change at a time (sweep)
 
-| Change from attempt 2 | Error at 4 uA (%) | Error at 100 uA (%) | Worst margin at 100 uA (mV) |
-|---|---|---|---|
-| none | 67.3 | -4.4 | 0.5 |
-| load L 9 to 18 um, W doubled | 69.3 | -4.1 | 0.1 |
-| tail and follower sinks 11/11 to 22/22 um | 67.3 | -4.4 | -0.2 |
-| input pair W doubled | 69.6 | -6.8 | -32 |
-| cascode W ten times (W/L 80) | 19.3 | -8.1 | -32 |
-| level shifters W/L 1/4 (7 um by 28 um) | 58.7 | -3.2 | 108 |
-| level shifters W/L 1/10 (4 um by 40 um) | 52.4 | -2.9 | 4 |
-
-Gain changes (load, tail, pair) left the error at 4 uA where it was, so the residual offset of about 2 mV is not set by the OTA's gain. Its cause was not isolated. The wide cascode moves the zero-offset point down to about 10 uA but takes the input device out of saturation at 100 uA. The level shifters at W/L 1/4 were kept, since they restore 108 mV of OTA margin at 100 uA.
+Recorded in doc/attempts/copy_error/attempt_3.md.
 
 ## Attempt 4: headroom at the corners
 
-The loop bench at the five corners then put the OTA tail 37 mV out of saturation at ss_hot and 100 uA. The tail, its diode and the follower sinks went to W/L 3, the followers to W/L 0.6 and the cascode to W/L 24, and footers were added under the tail and sinks for power-down. The wider cascode raises gc, which gives the output-side input device its margin back at 100 uA, but moves the zero-offset point of the OTA up, so the error at 4 uA grew.
+Recorded in doc/attempts/copy_error/attempt_4.md.
 
 ## Result
 
@@ -86,18 +71,4 @@ At ff_cold and ff_hot the loop bench reads 1 to 2% more than the device ratio, s
 
 ### Attempt 5: load and cascode sized for balance at the onset copy
 
-At the onset the copy equals the bleeder current, and that and the OTA tail come from the same reference, so the copy at the onset is twice the load current at every corner. The load went from 12 um by 9 um to 72 um by 6 um (W/L 12) and MC from 12 um by 0.5 um to 72 um by 1.5 um (W/L 48), so the load runs at twice MC's current density and the OTA is balanced near the onset copy. MC at 1.5 um tracks the load over temperature better than at 0.5 um, and the wider MC raises gc at 100 uA, which gives the output-side input device its margin back. Both are drawn in 12 um fingers, because a single finger wider than about 20 um leaves the kit model's width scaling (a 32 um finger reads 37 mV more V_SG at ff_hot than two 16 um fingers at the same current).
-
-With the larger load the operating point in power-down at ss_cold failed (gmin and source stepping, nan) on three of four mismatch samples, and on one of sixteen with the old load. A clamp on the load node like xmpd on gc (xmpl, 1 um by 0.13 um on pdb) fixed it on all of them. The two clamps leak alike at ff_hot, so their currents cancel in the mirror. With xmpd alone the ff_hot error read 1.3% lower.
-
-Six other sizings were compared on the sense offset bench and the loop bench first (runs outside CI). A shorter load (32 um by 4 um) left ff_hot at 6.7% at 20 uA, and an MC of 96 um by 1.5 um moved the 100 uA errors inward but ff_hot to 6 to 7% at 20 uA.
-
-| Corner | 4 uA (%) | 10 uA (%) | 20 uA (%) | 50 uA (%) | 100 uA (%) | Worst OTA margin (mV) | Phase margin (deg) |
-|---|---|---|---|---|---|---|---|
-| tt | 41.5 | 3.6 | 0.8 | -2.1 | -3.1 | 170 | 60.8 |
-| ss_cold | 27.6 | 0.5 | -0.7 | -2.6 | -2.9 | 102 | 63.0 |
-| ss_hot | 41.8 | -5.2 | -3.4 | -1.4 | -2.0 | 54 | 64.3 |
-| ff_cold | 48.3 | 12.0 | 3.0 | -1.7 | -2.4 | 197 | 58.5 |
-| ff_hot | 74.5 | 15.3 | 4.9 | -1.1 | -3.0 | 50 | 60.2 |
-
-The copy at 20 uA is within 5% at every corner, 4.9% at ff_hot being the closest. At ss_hot the loop has not settled 2 us after the step, where gc still moves at about 6 mV/us. The copy held at 20 uA for 12 us reads -0.3% against -3.4% at 2 us (sense offset bench with a longer step). The larger MC adds gate capacitance to gc, so the loop's unity-gain frequency at 4 uA fell from 0.11 to 0.07 MHz there. The copy at 50 uA is within 2.6%, and at 100 uA within 3.0% except at tt, where it reads -3.1%. The worst OTA margin rose from 40 to 54 mV at ss_hot and 100 uA, and from 45 to 49.7 mV at ff_hot and 4 uA, still 0.3 mV short of 50 mV. The worst phase margin rose from 53.4 to 58.5 degrees. The row's figure, the worst magnitude at 4 uA, fell from 137.4% to 74.5% at ff_hot.
+Recorded in doc/attempts/copy_error/attempt_5.md.
