@@ -218,7 +218,7 @@ def trim_onsets(run_dir):
     """Onset against trim code, by corner, from make onset-trim."""
     curves = {}
     for key, value in bench_figure(run_dir, "onset", "onset_ua").items():
-        match = re.fullmatch(r"(\w+?)_code_(\d+)", key)
+        match = re.fullmatch(r"(\w+?)_code_(\d+)(?:\.0)?", key)
         if not match or match.group(1) not in CORNERS:
             raise DatasheetError(f"onset run {key}: not a corner and trim code")
         curves.setdefault(match.group(1), []).append((int(match.group(2)), value))

@@ -131,7 +131,7 @@ class MakeRunTest(unittest.TestCase):
 
     def test_onset_against_trim_code(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.make_run(folder, {"onset/tt_code_15": "onset_ua = 26.5\n", "onset/tt_code_0": "onset_ua = 14.1\n",
+            self.make_run(folder, {"onset/tt_code_15.0": "onset_ua = 26.5\n", "onset/tt_code_0": "onset_ua = 14.1\n",
                                    "onset/ff_hot_code_8": "onset_ua = 23.4\n"})
             curves = datasheet.trim_onsets(folder)
             self.assertEqual(curves["tt"], [(0, 14.1), (15, 26.5)])
