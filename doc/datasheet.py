@@ -362,12 +362,12 @@ def write(arguments):
 
     run, model_run = arguments.run_name, arguments.model_name
     plot_frequency(pyplot, main_run, model, out / "datasheet_frequency.png",
-                   f"lines: model ({model_run})\npoints: transistors, steady runs of the model bench "
+                   f"lines: model ({model_run})\npoints: transistors, steady runs of the model bench\n"
                    f"(signoff run {run}, extracted monitor)")
     count, mean, sigma = plot_onset(pyplot, main_run, model, out / "datasheet_onset.png",
                                     f"bars: transistors (signoff run {run}, extracted monitor), line: model")
     plot_count(pyplot, main_run, model, out / "datasheet_count.png",
-               f"lines: model with quantization and jitter estimate ({model_run})\n"
+               f"lines: model with quantization and jitter estimate\n({model_run})\n"
                f"points: transistors, hardshort bench at 100 uA (signoff run {run}, extracted monitor)")
     latencies = by_corner(bench_figure(main_run, "monitor", "flag_latency_us"))
     worst_monitor = max((value, corner) for corner, value in latencies.items())

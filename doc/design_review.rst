@@ -362,7 +362,7 @@ The model, the window counter's testbench and reset test, and the counter's run 
 Review of the drawn core
 ------------------------
 
-The landing at commit 9cff774 was reviewed against the specification, the plan and its CI record, with the drawn core's GDS and extraction. Each finding below names the failing case that showed it. The fourth revision repairs them and draws hfs_bias, hfs_squarer and hfs_ctrl, so that every row of the whole monitor runs on all five blocks' extraction (the extracted monitor). "CI" here is the full run of .ci/run on a clean clone at commit 3fcc692.
+The landing at commit 9cff774 was reviewed against the specification, the plan and its CI record, with the drawn core's GDS and extraction. Each finding below names the failing case that showed it. The fourth revision repairs them and draws hfs_bias, hfs_squarer and hfs_ctrl, so that every row of the whole monitor runs on all five blocks' extraction (the extracted monitor). "CI" here is the full run of .ci/run on a clean clone at commit 73ebe09.
 
 .. list-table::
    :header-rows: 1
@@ -379,19 +379,19 @@ The landing at commit 9cff774 was reviewed against the specification, the plan a
      - high
      - Each static parameter of the model (bleeder currents, the stages' pull-up per copy, trip voltage, stage capacitance, static clamp and the copy error at each current) and the ring's dynamics s and t_0 is a plane in supply and temperature, fitted over three points of the corner's process that exclude the corner's own supply and temperature. The law puts the trip voltage, the bleeders and the mirrors in the equation, t_k = C V_trip / (s m_k (I - I_bleed,k)). make model-crossings runs the same bench at the crossings.
      - model bench at every corner in CI (model_onset, model_freq); make model-crossings; model unit tests (a plane through linear data returns the off-grid value, a grid point at the corner fails).
-     - Model onset within {MO} of the transistors (CI). The crossings were not run at the model's final form (pending list, model_crossings). Five recorded attempts in doc/attempts/model_freq.md.
+     - Model onset within 1.80% of the transistors (ff_hot, CI). make model-crossings was not run on the model's final form, so its agreement at the crossings is not recorded (pending list, model_crossings). Five recorded attempts in doc/attempts/model_freq.md.
    * - 2
      - model_freq was judged at 50 uA alone, between staircase points of the fit, and the clamp was never compared: 167.1 MHz in the model against 178 MHz on the freq bench at tt.
      - medium
      - The figure is the worst of steady whole-circuit runs at 25, 50 and 100 uA and at the clamp (300 uA sensed), each read once the sense loop and the clamp have settled. The logic bench's clamp case is the freq bench's 178 MHz at tt on the extracted core (CI at commit 169e496).
      - model bench at every corner in CI; logic bench.
-     - {MF} The row is unmet at the clamp and stands on the pending list (model_freq). logic.failures 0 (CI).
+     - Worst 46.9% (clamp at ff_cold: 302.5 MHz in the model against 206.0 MHz); at tt every point within 8.6%, at 50 uA every corner within 9.6% (CI). The row is unmet at the clamp and stands on the pending list (model_freq). logic.failures 0 (CI).
    * - 3
      - hfs_counter.sdc timed ring_clk at 303.5 MHz while make crossings read a settled clamp of 357.8 MHz and the hard-short burst reaches about 440 MHz.
      - high
      - The SDC takes the period and the shortest high and low times of each process from named runs: the fast Liberty at the ff burst of the hard-short bench (2.26 ns, 0.98 ns high, 1.28 ns low), the slow Liberty at the settled clamp of ss with 1.32 V and -40 C (make crossings' freq bench: 323.9 MHz, 1.063 ns high, 1.447 ns low, the highest ss figure). The flow builds the tree at the fast figure and times setup at both Liberty corners. The counter met both, so it is unchanged.
      - flow bench in CI: setup at the slow and the fast corner (flow_setup, ring_clock_fast_setup), hold, pulse widths and the Gray bus.
-     - {FL} clamp_transient left the pending list.
+     - Setup slack 1.042 ns at the slow corner and 3.088 ns, 1.358 ns at the fast corner and 2.26 ns, hold slack 0.127 ns, pulse-width slack 0.820 ns, Gray bus slack 2.016 ns, no violation (CI). clamp_transient left the pending list.
    * - 4
      - make layout drew the GDS and ran the project's own rules, while DRC, LVS and the extracted re-simulation ran only inside make test.
      - medium
@@ -421,13 +421,13 @@ The landing at commit 9cff774 was reviewed against the specification, the plan a
      - medium
      - The datasheet plots the onset against trim code at every corner (make onset-trim), the steady transistor points of the model bench beside the model, and names the view and the run in each caption. make supply-slew raises vdd and vdda by 50 mV at 2 to 500 mV/us at ss_hot with 1 nF and 4 uA on the domain.
      - make onset-trim, make supply-slew, make datasheet.
-     - Onset from 13.62 (code 0) to 24.96 uA (code 15) at tt, a mean step of 3.79 (ss_cold) to 3.86% (ff_hot) of the untrimmed onset (make onset-trim at commit 3fcc692's working tree). No window flagged up to 20 mV/us, one at 50 and 500 mV/us (make supply-slew). A 50 mV rise at 20 mV/us puts 20 uA through the header for 2.5 us, which the slow sense loop and the 1.6 us gate absorb; a supply that keeps rising must stay under about 10 mV/us, where 1 nF draws 10 uA, inside the onset's margin over a 4 uA domain at ss_hot.
+     - Onset from 13.62 (code 0) to 24.96 uA (code 15) at tt, a mean step of 3.79 (ss_cold) to 3.86% (ff_hot) of the untrimmed onset (make onset-trim at commit 73ebe09). No window flagged up to 20 mV/us, one at 50 and 500 mV/us (make supply-slew at commit 73ebe09). A 50 mV rise at 20 mV/us puts 20 uA through the header for 2.5 us, which the slow sense loop and the 1.6 us gate absorb; a supply that keeps rising must stay under about 10 mV/us, where 1 nF draws 10 uA, inside the onset's margin over a 4 uA domain at ss_hot.
    * - 9
      - The clamp loop's stability was last shown on the ring before the graded bleeders (52.7 degrees), outside CI.
      - medium
      - A command bench breaks the loop at the shunt's gate in the extracted ring's netlist, which it gives a port of its own, and takes the loop gain by series voltage injection there, the gate being a far higher impedance than the clamp node's 1.5 pF. It runs at trim codes 0 and 15 and 20, 40 and 80 uA of copy, 13 s a corner, so it is a row of the project's own.
      - clamp_loop bench at every corner in CI (clamp_loop_margin, at least 45 degrees); unit tests on the margin and the netlist edit.
-     - {CL}
+     - Phase margin 55.73 (ff_cold) to 65.05 degrees (ss_hot), worst at code 0 and 80 uA of copy at every corner (CI).
    * - 10
      - The copy array's drain sides alternate by column, the README gave the stage nodes as 19.1 to 19.4 fF and called the starve group with the replica common-centroid, the model bench printed a quantization of 2 LSB, and copy_error had no out_of_reach records.
      - low
@@ -445,18 +445,18 @@ The three blocks drawn in this revision each have a configuration of kind analog
      - Worst over the five corners
    * - hfs_bias
      - bias_startup_drawn, at most 2 us
-     - {BS}
+     - 1.086 us at ss_cold (CI)
    * - hfs_squarer
      - freq_50u_squarer_drawn, at least 10 MHz
-     - {SQ}
+     - 27.17 MHz at ff_hot (CI)
    * - hfs_ctrl
      - bypass_drop_drawn, at most 30 mV
-     - {BY}
+     - 25.89 mV at ss_hot (CI)
 
 CI time
 -------
 
-The full ``signoff run`` of .ci/run on a clean clone at commit 169e496, with an empty HOME, took 25 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense, with the copy error its only open row, and SIGNOFF PASS for hfs_ring and hfs_sense. Each run is one ngspice thread, or one command whose simulations run one after another, so a run's CPU time is taken as the time from its deck or command line to the end of its log in the run folders (doc/ci_time.py), with eight runs at once. Over all runs of the three configurations that is 141.2 CPU minutes, against the budget of 150 in the plan's CI line; ``time`` over the whole of .ci/run, with the build and the unit tests, read 140.3 minutes of user and 1.0 of system time. On a 2-core machine the runs take about 71 minutes. The DRC, LVS and extraction of the two drawn blocks add about 15 s. The run at commit e15ac8b, before the Gray bus bound and the loop's settling step, summed 137.4 minutes.
+The full ``signoff run`` of .ci/run on a clean clone at commit 73ebe09, with an empty HOME, took 64 minutes of wall time on 8 cores and ended SIGNOFF OPEN for hardfaultsense, with the copy error and the model's frequency its open rows, and SIGNOFF PASS for hfs_sense, hfs_ring, hfs_bias, hfs_squarer and hfs_ctrl. Each run is one ngspice thread, or one command whose simulations run one after another, so a run's CPU time is taken as the time from its deck or command line to the end of its log in the run folders (doc/ci_time.py), with eight runs at once. Over all runs of the six configurations that is 298.1 CPU minutes, against the budget of 150 in the plan's CI line; ``time`` over the whole of .ci/run, with the build and the unit tests, read 299.3 minutes of user and 2.0 of system time. On a 2-core machine the runs would take about 150 minutes, over CI's limit of 120. The budget stands on the pending list (ci_time), and doc/attempts/ci_time.md records what was tried. CI at commit 169e496, with hfs_bias, hfs_squarer and hfs_ctrl from their schematics and the model at one point a corner, summed 141.2.
 
 .. list-table::
    :header-rows: 1
@@ -465,106 +465,101 @@ The full ``signoff run`` of .ci/run on a clean clone at commit 169e496, with an 
      - Runs
      - CPU minutes
      - Longest run (s)
-     - Budget of the plan (CPU minutes)
    * - onset
      - 200
-     - 47.0
-     - 18
-     - 50, for 200 runs of 15 s
+     - 81.3
+     - 38
    * - hardshort
      - 5
-     - 28.4
-     - 484
-     - 10, 5 runs of 2 min
-   * - monitor
-     - 5
-     - 17.9
-     - 261
-     - 15, 5 runs of 3 min
-   * - freq
-     - 5
-     - 14.5
-     - 221
-     - 10, 5 runs of 2 min
+     - 45.4
+     - 760
    * - trim_bits_swapped (fault)
      - 5
-     - 7.5
-     - 102
-     - 10, faults aimed at short benches
+     - 41.3
+     - 582
    * - model
      - 5
-     - 7.2
-     - 95
-     - 15, 5 runs of 3 min
+     - 38.9
+     - 505
+   * - monitor
+     - 5
+     - 30.0
+     - 454
+   * - freq
+     - 5
+     - 21.7
+     - 331
    * - ring
      - 5
-     - 4.7
-     - 67
-     - 12, with header, loop, startup, bypass and current
+     - 8.2
+     - 109
    * - domain
      - 1
-     - 4.1
-     - 244
-     - 6
-   * - current
-     - 5
-     - 3.0
-     - 46
-     - (in the 12 above)
+     - 6.9
+     - 412
    * - ring_drawn (hfs_ring)
      - 5
-     - 2.5
-     - 34
-     - 10, with DRC, LVS and extraction
+     - 5.0
+     - 76
+   * - current
+     - 5
+     - 5.0
+     - 69
+   * - squarer_drawn (hfs_squarer)
+     - 5
+     - 4.8
+     - 74
    * - startup_kick_on_run (fault)
      - 5
-     - 1.7
-     - 22
-     - (in the 10 of faults)
+     - 2.9
+     - 39
    * - loop
      - 5
-     - 1.3
-     - 16
-     - (in the 12 above)
+     - 2.3
+     - 33
    * - flow
      - 1
-     - 1.0
-     - 62
-     - 12, with the logic bench
+     - 1.6
+     - 96
    * - header
      - 1
-     - 0.4
-     - 26
-     - (in the 12 above)
+     - 1.2
+     - 73
+   * - clamp_loop
+     - 5
+     - 1.0
+     - 14
+   * - bias_drawn (hfs_bias)
+     - 5
+     - 0.2
+     - 3
    * - startup
      - 5
-     - 0.1
-     - 1
-     - (in the 12 above)
+     - 0.2
+     - 3
    * - header_drawn (hfs_sense)
      - 1
      - 0.1
-     - 3
-     - (in the 10 of the drawn blocks)
+     - 6
+   * - bypass_drawn (hfs_ctrl)
+     - 5
+     - 0.1
+     - 1
    * - bypass
      - 5
      - 0.0
-     - 0
-     - (in the 12 above)
-   * - logic
      - 1
-     - 0.0
-     - 0
-     - (in the 12 of logic and flow)
    * - flag_compare_strict (fault)
      - 1
      - 0.0
      - 0
-     - (in the 10 of faults)
+   * - logic
+     - 1
+     - 0.0
+     - 0
    * - total
-     - 266
-     - 141.2
+     - 286
+     - 298.1
      - (sum)
-     - 150
 
-The hard-short, monitor and freq benches stay over their shares, because the graded ring runs faster than the plan's and every ring_clk edge is an event of the co-simulated counter, which cuts the time step (doc/attempts/ci_time.md). The onset, loop and current benches and the model make up the difference.
+Against commit 169e496 the onset bench grew from 47.0 to 81.3 CPU minutes, the hard-short bench from 28.4 to 45.4, the monitor from 17.9 to 30.0 and the freq bench from 14.5 to 21.7, from the extraction of all five blocks. The model bench grew from 7.2 to 38.9 and the fault that reruns it from 7.5 to 41.3, from its grid of three supplies and temperatures and its steady references at four currents, whose windows open only once the sense loop or the clamp has settled.

@@ -69,13 +69,14 @@ A hard short in the domain drives the header to its full current and the OTA sat
 | vdd_dom capacitance | 1 nF at most, so that the header settles within the hold-off when en rises onto a present fault |
 | domain current through the bypass, en low | 2 mA at most, with at most 30 mV of drop at every corner |
 | domain current in test, en high | up to 100 uA measured, and a hard short is flagged |
+| supply slew during a measurement | at most 10 mV/us for a sustained ramp, so that 1 nF of domain decoupling draws at most 10 uA through the header, inside the onset's margin over a 4 uA domain; a 50 mV rise flagged no window at up to 20 mV/us and one at 50 mV/us (make supply-slew at ss_hot at commit 73ebe09, extracted monitor) |
 | threshold | 4 |
 
 ### Schematic conventions
 
 Every MOS is a kit subcircuit with its W, L and ng. Its junction areas and perimeters come from the kit's pre-layout estimate, which the sg13_lv subcircuits compute from W and ng when as and ad are left at zero. Every block is drawn, and every configuration simulates it from a capacitance-only extraction of its layout, so the block netlists carry no estimated wire loads but do carry the layout's dummies. The nets between blocks carry estimated wire loads of 10 to 20 fF in hfs_analog until a top level is drawn, from about 0.1 fF per um of Metal1 and Metal2 route over the run that the floor plan needs. Matched devices are separate instances, the drawn blocks' devices are written as the halves or fingers that the layout draws, and no subcircuit of the project carries m=. The segment chains of the two resistors (xrsil1 to xrsil64 in hfs_bias, xrrep1 to xrrep30 in hfs_squarer) are regular lists typed out to match the drawn segments.
 
-The extracted blocks' coupling capacitors nearly double the time that ngspice's default SPARSE solver takes a step, so the configurations set KLU, which takes them at about the cost of the schematic. The model bench's .noise deck sets SPARSE for itself, since KLU breaks .noise in this ngspice.
+The extraction splits every multi-finger device into one instance a finger and adds many coupling capacitors of under 0.1 fF, which together more than doubled the time of a whole-monitor run. The whole monitor's configuration therefore simulates hfs_bias, hfs_squarer and hfs_ctrl from their extraction reduced by layout/reduce_extraction.py (make reduced): fingers in parallel become one device of ng fingers with their junction areas summed net by net, and coupling capacitors under 0.1 fF are dropped, 1 to 2% of each block's capacitance. Signoff checks that the reduced netlist still matches the schematic. hfs_sense and hfs_ring are simulated from signoff's own extraction, and each drawn block's own configuration from its full extraction. The configuration also sets KLU as ngspice's solver, which takes the extracted netlists in about half the time of SPARSE; the model bench's .noise deck sets SPARSE for itself, since KLU breaks .noise in this ngspice.
 
 ### Layout
 
@@ -87,44 +88,49 @@ layout/rules.py checks each drawn block beside the kit's own deck. It measures t
 
 ## Results
 
-The figures below come from the full `signoff run` of .ci/run on a clean clone at commit 169e496, at the five corners of the table further down, and are the datasheet's (doc/datasheet.md), figure for figure. The view names the netlist: "extracted core" means hfs_sense and hfs_ring from the capacitance-only extraction of their layout with hfs_bias, hfs_squarer and hfs_ctrl from their schematics with estimated wire loads, "schematic" a bench without the core, "model" the Python model fitted from block simulations of the extracted core, "RTL" the counter in Icarus and "routed counter" the counter after the stock flow.
+The figures below come from the full `signoff run` of .ci/run on a clean clone at commit 73ebe09, at the five corners of the table further down, and are the datasheet's (doc/datasheet.md), figure for figure. The view names the netlist: "extracted monitor" means all five blocks from the capacitance-only extraction of their layouts, hfs_bias, hfs_squarer and hfs_ctrl reduced as the schematic conventions describe, with the wire loads between blocks estimated; "extracted block" a drawn block alone from its extraction, with the blocks around it from their schematics; "model" the Python model fitted from block simulations of the extracted monitor; "RTL" the counter in Icarus and "routed counter" the counter after the stock flow.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| Ring static with 8 uA sensed: full-swing cycles at the squarer in 2 us | at most 0 | 0 | cycles | every corner | extracted core | met |
-| Ring oscillating with 45 uA sensed: full-swing cycles at the squarer in 2 us | at least 4 | 36 | cycles | ff_hot | extracted core | met |
-| Onset sigma over 40 mismatch samples, slow, 1.08 V, -40 C | at most 2 | 1.55 | uA | ss_cold, sigma of 40 samples | extracted core | met |
-| Onset sigma, stretch goal | at most 1 | 1.55 | uA | ss_cold, sigma of 40 samples | extracted core | unmet, stretch |
-| Onset mean plus or minus 3 sigma over 40 mismatch samples, at every corner | 8 to 40 | 13.04 | uA | ss_cold, 3sigma of 40 samples | extracted core | met |
-| Ring frequency with 50 uA sensed | at least 10 | 19.71 | MHz | ff_hot | extracted core | met |
-| Ring frequency monotonic from 45 to 100 uA sensed | at least 1 | 1 | flag | every corner | extracted core | met |
-| Header drop with 100 uA through it | at most 150 | 122 | mV | ss_hot | extracted core | met |
-| Fault flag valid after a sensed step from 4 to 50 uA, after a 1 us supply ramp | at most 5 | 4.04 | us | ss_hot | extracted core | met |
-| Windows flagged at 4 uA sensed, after start-up and before the step | at most 0 | 0 | windows | every corner | extracted core | met |
-| Flag with the bench domain and its stuck-on NMOS | at least 1 | 1 | flag | tt | extracted core | met |
-| Flag with the bench domain and no fault | at most 0 | 0 | flag | tt | extracted core | met |
-| Monitor analog supply current with 50 uA sensed, sensed copy excluded | at most 60 | 44.27 | uA | tt | extracted core | met |
-| Sense loop phase margin, worst over 4 to 100 uA sensed | at least 45 | 57.64 | deg | ff_cold | extracted core | met |
-| Reference current within 5% of final after the end of a 1 us supply ramp | at most 2 | 0.978 | us | ss_cold | schematic | met |
-| Model onset against the transistors | at most 10 | 1.95 | % | ff_hot | model against the extracted core | met |
-| Model frequency with 50 uA sensed against the transistors | at most 10 | 1.181 | % | ff_hot | model against the extracted core | met |
-| Count error from 45 to 100 uA sensed, quantization and jitter estimate, on the model | at most 2 | 1.192 | LSB | ff_cold | model | met, stretch |
+| Ring static with 8 uA sensed: full-swing cycles at the squarer in 2 us | at most 0 | 0 | cycles | every corner | extracted monitor | met |
+| Ring oscillating with 45 uA sensed: full-swing cycles at the squarer in 2 us | at least 4 | 35 | cycles | ff_hot | extracted monitor | met |
+| Onset sigma over 40 mismatch samples, slow, 1.08 V, -40 C | at most 2 | 1.13 | uA | ss_cold, sigma of 40 samples | extracted monitor | met |
+| Onset sigma, stretch goal | at most 1 | 1.13 | uA | ss_cold, sigma of 40 samples | extracted monitor | unmet, stretch |
+| Onset mean plus or minus 3 sigma over 40 mismatch samples, at every corner | 8 to 40 | 14.58 | uA | ss_cold, 3sigma of 40 samples | extracted monitor | met |
+| Ring frequency with 50 uA sensed | at least 10 | 19.5 | MHz | ff_hot | extracted monitor | met |
+| Ring frequency monotonic from 45 to 100 uA sensed | at least 1 | 1 | flag | every corner | extracted monitor | met |
+| Header drop with 100 uA through it | at most 150 | 122 | mV | ss_hot | extracted monitor | met |
+| Fault flag valid after a sensed step from 4 to 50 uA, after a 1 us supply ramp | at most 5 | 4.039 | us | ss_hot | extracted monitor | met |
+| Windows flagged at 4 uA sensed, after start-up and before the step | at most 0 | 0 | windows | every corner | extracted monitor | met |
+| Flag with the bench domain and its stuck-on NMOS | at least 1 | 1 | flag | tt | extracted monitor | met |
+| Flag with the bench domain and no fault | at most 0 | 0 | flag | tt | extracted monitor | met |
+| Monitor analog supply current with 50 uA sensed, sensed copy excluded | at most 60 | 43.46 | uA | tt | extracted monitor | met |
+| Sense loop phase margin, worst over 4 to 100 uA sensed | at least 45 | 55.08 | deg | ff_cold | extracted monitor | met |
+| Reference current within 5% of final after the end of a 1 us supply ramp | at most 2 | 1.068 | us | ss_cold | extracted monitor | met |
+| Model onset against the transistors | at most 10 | 1.804 | % | ff_hot | model against the extracted monitor | met |
+| Model frequency with 50 uA sensed against the transistors | at most 10 | 46.88 | % | ff_cold | model against the extracted monitor | unmet |
+| Count error from 45 to 100 uA sensed, quantization and jitter estimate, on the model | at most 2 | 1.199 | LSB | ff_cold | model | met, stretch |
 | Self-checking window counter bench around the model | at most 0 | 0 | failures | tt | RTL | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | outputs | tt | RTL | met |
 | Routing and DRC violations of the window counter in the stock flow | at most 0 | 0 | violations | tt | routed counter | met |
-| Worst setup slack at the slow corner with a 5% derate | at least 0 | 0.839 | ns | tt | routed counter | met |
-| Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.125 | ns | tt | routed counter | met |
-| Flag with vdd_dom shorted to vss through 100 Ohm | at least 1 | 1 | flag | every corner | extracted core | met |
-| Count under the hard short less the count at 100 uA sensed | at least 0 | 81 | counts | ss_cold | extracted core | met |
-| Sense copy error, worst magnitude from 4 to 100 uA sensed | at most 2 | 73.41 | % | ff_hot | extracted core | unmet |
-| Bypass drop with en low and a 2 mA domain | at most 30 | 25.89 | mV | ss_hot | schematic | met |
-| Flag in the first valid window when en rises on a 50 uA fault behind 1 nF | at least 1 | 1 | flag | every corner | extracted core | met |
-| Gray count bits from their ring flops to the first gray flops within one ring period, slow corner | at least 0 | 2.702 | ns | tt | routed counter | met |
-| Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.51 | nA | ff_hot | extracted core | met |
-| Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted core | met |
-| Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.49 | MHz | ff_hot | extracted core | met |
+| Worst setup slack at the slow corner with a 5% derate | at least 0 | 1.042 | ns | tt | routed counter | met |
+| Worst hold slack at the fast corner with a 5% derate | at least 0 | 0.127 | ns | tt | routed counter | met |
+| Flag with vdd_dom shorted to vss through 100 Ohm | at least 1 | 1 | flag | every corner | extracted monitor | met |
+| Count under the hard short less the count at 100 uA sensed | at least 0 | 81 | counts | ss_cold | extracted monitor | met |
+| Sense copy error, worst magnitude from 4 to 100 uA sensed | at most 2 | 73.28 | % | ff_hot | extracted monitor | unmet |
+| Bypass drop with en low and a 2 mA domain | at most 30 | 25.89 | mV | ss_hot | extracted monitor | met |
+| Flag in the first valid window when en rises on a 50 uA fault behind 1 nF | at least 1 | 1 | flag | every corner | extracted monitor | met |
+| Gray count bits from their ring flops to the first gray flops within one ring period, slow corner | at least 0 | 2.016 | ns | tt | routed counter | met |
+| Copy clamp loop phase margin, worst of trim codes 0 and 15 and copies of 20, 40 and 80 uA | at least 45 | 55.73 | deg | ff_cold | extracted monitor | met |
+| Worst setup slack at the fast corner with a 5% derate, ring_clk at the hard-short burst | at least 0 | 1.358 | ns | tt | routed counter | met |
+| Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.03 | nA | ff_hot | extracted monitor | met |
+| Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted block | met |
+| Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.68 | MHz | ff_hot | extracted block | met |
+| Reference currents within 5% of final after the end of a 1 us supply ramp, drawn reference alone with its loads | at most 2 | 1.086 | us | ss_cold | extracted block | met |
+| Ring clock frequency at the drawn squarer's output with 50 uA sensed, the ring and the other blocks from their netlists | at least 10 | 27.17 | MHz | ff_hot | extracted block | met |
+| Bypass drop with en low and a 2 mA domain, drawn control block alone | at most 30 | 25.89 | mV | ss_hot | extracted block | met |
 
-The onset rows take 40 samples at every corner. The corner means are 19.82 (tt), 17.69 (ss_cold), 17.48 (ss_hot), 23.14 (ff_cold) and 23.63 uA (ff_hot), inside the 16 to 24 uA design target, with sigmas of 1.10 (ss_hot) to 2.00 uA (ff_cold), and mean minus and plus 3 sigma span 13.04 (ss_cold) to 29.14 uA (ff_cold). The copy error is out of reach with this OTA and stands on the pending list with the design targets still missed. The model agrees with the transistors within 1.95% on the onset and 1.18% on the frequency at 50 uA.
+The onset rows take 40 samples at every corner. The corner means are 20.02 (tt), 17.97 (ss_cold), 17.70 (ss_hot), 23.28 (ff_cold) and 23.81 uA (ff_hot), with sigmas of 0.79 (ss_hot) to 1.48 uA (ff_cold), and mean minus and plus 3 sigma span 14.58 (ss_cold) to 27.71 uA (ff_cold). The copy error is out of reach with this OTA, and the model's frequency misses the clamp and the ring near its onset at some corners; both stand on the pending list with the design targets still missed. The model agrees with the transistors within 1.80% on the onset.
 
 | Corner | Process | vdd | Temperature | res, cap |
 |---|---|---|---|---|
@@ -134,7 +140,7 @@ The onset rows take 40 samples at every corner. The corner means are 19.82 (tt),
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 85 C | bcs |
 
-At tt the freq bench reads 32.9 MHz at 50 uA and 87.3 MHz at 100 uA along its ramp, and 178 MHz at the clamp, while a steady 50 uA run of the model bench reads 38.2 MHz, 61 cycles in the 1.6 us gate; the domain bench counts 56 with its stuck-on NMOS (CI). The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
+At tt the freq bench reads 32.0 MHz at 50 uA and 85.3 MHz at 100 uA along its ramp, and 172.8 MHz at the clamp, while the model bench's steady runs read 37.8 MHz at 50 uA and 171.3 MHz at the clamp; the domain bench counts 55 with its stuck-on NMOS (CI). The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
 
 ## Verification
 
@@ -146,6 +152,7 @@ The project's sign-off is `signoff`, a tool that the project needs and does not 
 | make test | the unit tests of the measurement scripts, then `signoff run` (what CI runs) |
 | make corners | the monitor testbench at the five corners |
 | make gds | the GDS of every drawn block from its script, with the project's own checks of layout/rules.py |
+| make reduced | make gds, then the extraction of hfs_bias, hfs_squarer and hfs_ctrl, reduced for the whole monitor's runs (build/reduced) |
 | make layout | make gds, then `signoff run` on every configuration of kind analog: DRC, LVS, extraction and the drawn block's bench |
 | make layout-png | a PNG of every drawn block in doc/ from its GDS |
 | make mc | the onset at the five corners over 40 mismatch samples each |
@@ -161,7 +168,7 @@ The project's sign-off is `signoff`, a tool that the project needs and does not 
 | make model-crossings | the model bench at the crossings of make crossings, on the schematic |
 | make logic | the counter's testbench and reset test in Icarus, without signoff |
 | make flow | the counter through the stock flow, with its timing at the slow and fast corners |
-| make datasheet | doc/datasheet.md and its plots from the last signoff runs in build/signoff, make latency-phase and the model; installs matplotlib from PyPI into build/venv |
+| make datasheet | doc/datasheet.md and its plots from the last signoff runs in build/signoff, make onset-trim, make supply-slew, make latency-phase (or the kept latency plot, with DATASHEET_LATENCY_RUN empty) and the model; installs matplotlib from PyPI into build/venv |
 
 ### Set-up
 

@@ -154,7 +154,7 @@ The reference's rsil was one 98.5 um device with 30 bends in the schematic, whic
 
 ## Simulation time of the extracted monitor
 
-With all five blocks from their extraction, a ring bench at tt took 3 min 54 s against 2 min 5 s with hfs_bias, hfs_squarer and hfs_ctrl from their schematics, for the same number of time points. The extraction splits every multi-finger device into one instance a finger and adds about 900 coupling capacitors, most of them under 0.1 fF between the resistor segments, which fill the SPARSE solver's matrix. The KLU solver took the same run in 2 min 9 s, so the configurations set it. .noise stays on SPARSE, since KLU breaks it.
+With all five blocks from their extraction, a ring bench at tt took 3 min 54 s against 2 min 5 s with hfs_bias, hfs_squarer and hfs_ctrl from their schematics, for the same number of time points. The extraction splits every multi-finger device into one instance a finger and adds about 900 coupling capacitors, most of them under 0.1 fF between the resistor segments, which fill the SPARSE solver's matrix. In a 5 us cut of that bench with the machine otherwise quiet, KLU alone took 19.9 s against SPARSE's 26.8 s and the previous netlist's 10.2 s. The whole monitor's configuration now sets KLU and simulates the three new blocks from their extraction reduced by layout/reduce_extraction.py, with parallel fingers merged and coupling capacitors under 0.1 fF dropped, which took 11.6 s, and the whole ring bench 1 min 47 s. .noise stays on SPARSE, since KLU breaks it.
 
 ## Reference settling once extracted
 

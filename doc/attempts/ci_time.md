@@ -33,6 +33,22 @@ The hard-short bench runs a 100 uA window and a window under the short, both at 
 
 Result: no lever found in the hard-short bench short of judging fewer windows.
 
-## Result
+## Result of attempts 1 to 3
 
 CI at commit e15ac8b, with the model bench, the logic and flow benches and the faults trim_bits_swapped and flag_compare_strict added, summed 137.4 CPU minutes over its runs, and CI at commit 169e496, with the Gray bus bound in the flow and the loop's settling step, 141.2 (onset 47.0, hardshort 28.4, monitor 17.9, freq 14.5, trim_bits_swapped 7.5, model 7.2, the rest under 5 each), inside the budget of 150 (design review, CI time). The hard-short, monitor and freq benches stay over their shares of the plan.
+
+## Attempt 4: the extracted monitor
+
+Drawing hfs_bias, hfs_squarer and hfs_ctrl and simulating them from their extraction made the ring bench at tt take 3 min 54 s against 2 min 5 s with those three from their schematics, for the same number of time points. The extraction splits every multi-finger device into one instance a finger (hfs_ctrl's bypass from one instance of 50 fingers into 50) and adds about 900 coupling capacitors, most under 0.1 fF between the resistor segments. In a 5 us cut of the ring bench with every block extracted (ngspice's own analysis time, the machine otherwise quiet):
+
+| Netlist | SPARSE (s) | KLU (s) |
+|---|---|---|
+| hfs_sense and hfs_ring extracted, the rest schematics with wire loads (the previous CI) | 10.2 | 11.7 |
+| every block extracted | 26.8 | 19.9 |
+| every block extracted, the three new ones reduced | 19.4 | 11.6 |
+
+The reduction merges fingers in parallel into one device of ng fingers, with their junction areas summed net by net, and drops coupling capacitors under 0.1 fF, 1 to 2% of each block's capacitance (layout/reduce_extraction.py; signoff takes such a netlist through a cell's extracted key once it matches the schematic). With KLU and the reduction the whole ring bench took 1 min 47 s. The hard-short bench at ff_cold with every block extracted took 18.7 CPU minutes with KLU and 28.8 with SPARSE, against 8 minutes in the previous CI.
+
+The model bench grew from one staircase and one steady point to three grid points, each with its statics, its copy error and a staircase, and steady references at 25, 50, 100 uA and the clamp. Its steady reference takes 238 of its 403 s at ff_cold, because each of its four windows opens only once the sense loop or the clamp has settled, and the fault trim_bits_swapped runs the bench again at every corner. Shorter windows read up to 30% off (doc/attempts/model_freq.md).
+
+Result: CI at commit 3fcc692 summed 258.0 CPU minutes over its run folders, and CI at commit 73ebe09, with the start-up fault redrawn in the layout, 298.1 (onset 81.3, hardshort 45.4, trim_bits_swapped 41.3, model 38.9, monitor 30.0, freq 21.7; time(1) over .ci/run read 299.3 minutes of user and 2.0 of system time, 64 minutes of wall time on 8 cores), against the budget of 150. The budget stands on the pending list (ci_time). On a 2-core machine the run would take about 150 minutes, over CI's 120. Reducing hfs_sense and hfs_ring's extraction in the same way, and splitting the model's steady reference into shorter runs started at their currents, were not tried.
