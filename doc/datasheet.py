@@ -114,10 +114,11 @@ def printed_figures(run_log):
     return figures
 
 
-def bench_figure(run_dir, bench, name):
-    """One printed figure of a bench from every run folder, keyed by the folder's path."""
+def bench_figure(run_dir, bench, name, log_name="run.log"):
+    """One printed figure of a bench from every run folder, keyed by the folder's path; a command
+    bench prints to command.log."""
     folder = Path(run_dir) / "spec" / bench
-    logs = sorted(folder.glob("**/run.log"))
+    logs = sorted(folder.glob(f"**/{log_name}"))
     if not logs:
         raise DatasheetError(f"{folder}: no run folders")
     figures = {}
@@ -194,7 +195,7 @@ def steady_references(run_dir):
     """The model bench's steady whole-circuit frequencies, MHz, by corner and sensed current."""
     references = {}
     for current in REFERENCE_UA:
-        table = by_corner(command_figure(run_dir, "model", f"transistor_f{current}u_mhz"))
+        table = by_corner(bench_figure(run_dir, "model", f"transistor_f{current}u_mhz", "command.log"))
         for corner, value in table.items():
             references.setdefault(corner, []).append((current, value))
     if not references:
@@ -258,21 +259,6 @@ def quiet_slew(run_dir):
     if quiet is None:
         raise DatasheetError(f"{run_dir}: every slew of the run flags a window")
     return quiet, flagged
-
-
-def command_figure(run_dir, bench, name):
-    """One printed figure of a command bench from every run folder, keyed by the folder's path."""
-    folder = Path(run_dir) / "spec" / bench
-    logs = sorted(folder.glob("**/command.log"))
-    if not logs:
-        raise DatasheetError(f"{folder}: no run folders")
-    figures = {}
-    for log in logs:
-        printed = printed_figures(log)
-        if name not in printed:
-            raise DatasheetError(f"{log}: no figure {name}")
-        figures[str(log.parent.relative_to(folder))] = printed[name]
-    return figures
 
 
 def plot_onset(pyplot, run_dir, model, path, caption):
