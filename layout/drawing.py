@@ -67,9 +67,9 @@ class Block:
         cell = self.place(kind, {"w": microns(x1 - x0), "l": microns(y1 - y0)}, x0, y0)
         return cell.dbbox_per_layer(self.layout.layer(LAYERS["Metal1"], 0)).moved(snap(x0), snap(y0))
 
-    def resistor(self, w, l, x, y):
+    def resistor(self, w, l, x, y, device=None):
         # a straight rppd laid along x, body from x to x + l above y, end pads returned left first
-        cell = self.place("rppd", {"w": microns(w), "l": microns(l), "b": "0"}, x + l, y, 1)
+        cell = self.place("rppd", {"w": microns(w), "l": microns(l), "b": "0"}, x + l, y, 1, device=device)
         turn = pya.DTrans(1, False, snap(x + l), snap(y))
         metal = pya.Region(cell.begin_shapes_rec(self.layout.layer(LAYERS["Metal1"], 0))).merged()
         pads = [polygon.bbox().to_dtype(self.layout.dbu).transformed(turn) for polygon in metal.each()]

@@ -1,10 +1,8 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import LAYERS, Block, Mos, microns, snap  # noqa: E402
+from drawing import Block, Mos, snap  # noqa: E402
 
 # schematic sizes, w and l in um
 SIZES = {
@@ -194,18 +192,8 @@ Y_R = snap(ptap_high.top + 1.0)
 ROW_PITCH = 0.86
 
 
-def segment(name, y):
-    # a straight rppd along x, as drawing.resistor, tagged with its schematic name
-    cell = place("rppd", {"w": microns(segment_w), "l": microns(segment_l), "b": "0"}, X_R + segment_l, y, 1,
-                 device=name)
-    turn = pya.DTrans(1, False, snap(X_R + segment_l), snap(y))
-    metal = pya.Region(cell.begin_shapes_rec(block.layout.layer(LAYERS["Metal1"], 0))).merged()
-    pads = [polygon.bbox().to_dtype(block.layout.dbu).transformed(turn) for polygon in metal.each()]
-    return sorted(pads, key=lambda pad: pad.left)
-
-
 rows = ["xrdum1"] + [f"xrrep{SEGMENTS - k}" for k in range(SEGMENTS)] + ["xrdum2"]
-pads = [segment(name, Y_R + k * ROW_PITCH) for k, name in enumerate(rows)]
+pads = [block.resistor(segment_w, segment_l, X_R, Y_R + k * ROW_PITCH, device=name) for k, name in enumerate(rows)]
 for k in range(1, SEGMENTS):
     # xrrep(j) joins xrrep(j + 1) on the right for odd j, on the left for even j
     j = SEGMENTS - k

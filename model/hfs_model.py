@@ -103,8 +103,7 @@ class Plane:
     def __init__(self, points):
         if len(points) < 3:
             raise FitError(f"{len(points)} grid points, three or more are needed")
-        self.points = [(vdd - NOMINAL_VDD_V, (temp - NOMINAL_TEMP_C) / 100) for vdd, temp in points]
-        basis = [(1.0, dv, dt) for dv, dt in self.points]
+        basis = [(1.0, vdd - NOMINAL_VDD_V, (temp - NOMINAL_TEMP_C) / 100) for vdd, temp in points]
         normal = [[sum(row[i] * row[j] for row in basis) for j in range(3)] for i in range(3)]
         self.basis = basis
         self.normal = normal
