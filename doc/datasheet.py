@@ -367,7 +367,7 @@ def write(arguments):
         latency_text = LATENCY_KEPT.format(latency_run=arguments.latency_name)
     trims = plot_trim(pyplot, Path(arguments.trim), out / "datasheet_trim.png",
                       f"transistors, nominal ({arguments.trim_name}, extracted monitor)")
-    quiet, flagged = quiet_slew(Path(arguments.slew))
+    _, flagged = quiet_slew(Path(arguments.slew))
     areas = table(["Block", "Area (um2)", "Extracted wiring (fF)"],
                   [(cell, f"{area:.0f}", f"{wiring:.0f}") for cell, (area, wiring) in block_areas(run_dirs).items()])
 
@@ -389,7 +389,7 @@ def write(arguments):
         trim_run=arguments.trim_name, trim=table(["Corner", "Onset at code 0 (uA)", "Onset at code 15 (uA)",
                                                   "Mean step (uA a code)"], steps),
         frequencies=table(["Corner", "25 uA (MHz)", "50 uA (MHz)", "100 uA (MHz)", "Clamp (MHz)"], frequencies),
-        slew=f"{quiet:g}", slew_flagged="no slew of the run" if flagged is None else f"{flagged:g} mV/us",
+        slew_flagged="no slew of the run" if flagged is None else f"{flagged:g} mV/us",
         slew_run=arguments.slew_name, areas=areas,
     )
     (out / "datasheet.md").write_text(text)
@@ -422,7 +422,8 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | Item | Value |
 |---|---|
 | supply (vdd, vdda) | 1.08 to 1.32 V |
-| supply slew during a measurement | at most {slew} mV/us with 1 nF on vdd_dom ({slew_run}, ss_hot, extracted monitor; {slew_flagged} flagged a quiet window) |
+| supply slew during a measurement | at most 10 mV/us with 1 nF on vdd_dom; a 50 mV rise at 20 mV/us can flag a window, depending on the window's phase ({slew_run}, ss_hot, extracted monitor, at one phase of the window: {slew_flagged} flagged a quiet window) |
+| en at power-up | en rises once vdd and vdd_dom have settled |
 | temperature | -40 to 85 C |
 | vdd_dom capacitance | 1 nF at most |
 | domain current through the bypass, en low | 2 mA at most |
@@ -431,7 +432,7 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | hold-off after rst_n or en rises | 32 reference cycles |
 | window | 16 cycles gated, 3 cycles gap, 1.9 us |
 
-A rising supply charges the domain's decoupling through the header, and the monitor reads that charging current as domain current. The slew limit keeps it under the onset's margin over the 4 uA of a quiet domain.
+A rising supply charges the domain's decoupling through the header, and the monitor reads that charging current as domain current. The slew limit keeps it, 10 uA from 1 nF at 10 mV/us, under the onset's margin over the 4 uA of a quiet domain. For the same reason en rises only once vdd and vdd_dom have settled: with en high while the supply ramps, the domain's decoupling charges through the header and the first windows can be flagged on a quiet domain.
 
 ## Results
 
@@ -465,7 +466,7 @@ The onset rises with the trim code ({trim_run}, nominal runs, extracted monitor)
 
 ## Frequency and count
 
-The lines are the model ({model_run}) at each corner's own supply and temperature, which it is not fitted on. The points are the transistors in steady runs of the whole circuit at 25, 50 and 100 uA sensed, which the model bench makes at each corner of the signoff run. The table gives the model and the transistors at those currents and at the clamp, with 300 uA sensed.
+The lines are the model ({model_run}) at each corner's own supply and temperature, which it is not fitted on. The points are the transistors in steady runs of the whole circuit at 25, 50 and 100 uA sensed, which the model bench makes at each corner of the signoff run. The table gives the model and the transistors at those currents and at the clamp, with 300 uA sensed. The clamp column is read 0.9 to 1.2 us after the step to 300 uA, before the clamp loop has settled at the slow corners.
 
 {frequencies}
 

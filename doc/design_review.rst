@@ -383,7 +383,7 @@ The landing at commit 9cff774 was reviewed against the specification, the plan a
    * - 2
      - model_freq was judged at 50 uA alone, between staircase points of the fit, and the clamp was never compared: 167.1 MHz in the model against 178 MHz on the freq bench at tt.
      - medium
-     - The figure is the worst of steady whole-circuit runs at 25, 50 and 100 uA and at the clamp (300 uA sensed), each read once the sense loop and the clamp have settled. The logic bench's clamp case is the freq bench's 178 MHz at tt on the extracted core (CI at commit 169e496).
+     - The figure is the worst of whole-circuit runs at 25, 50 and 100 uA and at the clamp (300 uA sensed), each current read once the sense loop has settled, and the clamp 0.9 to 1.2 us after its step, before the clamp loop has settled at the slow corners. The logic bench's clamp case is the freq bench's 178 MHz at tt on the extracted core (CI at commit 169e496).
      - model bench at every corner in CI; logic bench.
      - Worst 46.9% (clamp at ff_cold: 302.5 MHz in the model against 206.0 MHz); at tt every point within 8.6%, at 50 uA every corner within 9.6% (CI). The row is unmet at the clamp and stands on the pending list (model_freq). logic.failures 0 (CI).
    * - 3
@@ -421,7 +421,7 @@ The landing at commit 9cff774 was reviewed against the specification, the plan a
      - medium
      - The datasheet plots the onset against trim code at every corner (make onset-trim), the steady transistor points of the model bench beside the model, and names the view and the run in each caption. make supply-slew raises vdd and vdda by 50 mV at 2 to 500 mV/us at ss_hot with 1 nF and 4 uA on the domain.
      - make onset-trim, make supply-slew, make datasheet.
-     - Onset from 13.62 (code 0) to 24.96 uA (code 15) at tt, a mean step of 3.79 (ss_cold) to 3.86% (ff_hot) of the untrimmed onset (make onset-trim at commit 73ebe09). No window flagged up to 20 mV/us, one at 50 and 500 mV/us (make supply-slew at commit 73ebe09). A 50 mV rise at 20 mV/us puts 20 uA through the header for 2.5 us, which the slow sense loop and the 1.6 us gate absorb; a supply that keeps rising must stay under about 10 mV/us, where 1 nF draws 10 uA, inside the onset's margin over a 4 uA domain at ss_hot.
+     - Onset from 13.62 (code 0) to 24.96 uA (code 15) at tt, a mean step of 3.79 (ss_cold) to 3.86% (ff_hot) of the untrimmed onset (make onset-trim at commit 73ebe09). No window flagged up to 20 mV/us, one at 50 and 500 mV/us, at one phase of the window (make supply-slew at commit 73ebe09). A 50 mV rise at 20 mV/us puts 20 uA through the header for 2.5 us and can flag a window, depending on the window's phase; a supply that keeps rising must stay under about 10 mV/us, where 1 nF draws 10 uA, inside the onset's margin over a 4 uA domain at ss_hot.
    * - 9
      - The clamp loop's stability was last shown on the ring before the graded bleeders (52.7 degrees), outside CI.
      - medium
@@ -434,6 +434,12 @@ The landing at commit 9cff774 was reviewed against the specification, the plan a
      - The README gives 18.90 to 19.29 fF (signoff extract of hfs_ring) and places the replica 3.82 um off the starve group's centre, the model bench prints 1 LSB, and copy_error carries five out_of_reach records. The drain sides are not redrawn.
      - README; model bench; signoff/hardfaultsense.toml.
      - The drain sides stand on the pending list (copy_array_drains).
+   * - 11
+     - Documents gave 20 mV/us slew, no rule for en at power-up, vdda as all supply current, an unsettled clamp column as steady.
+     - low
+     - 10 mV/us; en after supplies settle; power-down row and clamp caption reworded.
+     - README, datasheet.
+     - No run.
 
 The three blocks drawn in this revision each have a configuration of kind analog with their locked row, and a planted layout fault: the bypass gate strap left on en_n (tests/faults/bypass_gate_on_en_n.patch), which LVS of hfs_ctrl reports. Two more faults were met while drawing them, the whole monitor's simulation time and the reference's slower settling once extracted (design notes).
 
@@ -562,4 +568,4 @@ The full ``signoff run`` of .ci/run on a clean clone at commit 73ebe09, with an 
      - 298.1
      - (sum)
 
-Against commit 169e496 the onset bench grew from 47.0 to 81.3 CPU minutes, the hard-short bench from 28.4 to 45.4, the monitor from 17.9 to 30.0 and the freq bench from 14.5 to 21.7, from the extraction of all five blocks. The model bench grew from 7.2 to 38.9 and the fault that reruns it from 7.5 to 41.3, from its grid of three supplies and temperatures and its steady references at four currents, whose windows open only once the sense loop or the clamp has settled.
+Against commit 169e496 the onset bench grew from 47.0 to 81.3 CPU minutes, the hard-short bench from 28.4 to 45.4, the monitor from 17.9 to 30.0 and the freq bench from 14.5 to 21.7, from the extraction of all five blocks. The model bench grew from 7.2 to 38.9 and the fault that reruns it from 7.5 to 41.3, from its grid of three supplies and temperatures and its steady references at four currents, whose windows open once the sense loop has settled, or, for the clamp, once its burst is over.

@@ -69,7 +69,8 @@ A hard short in the domain drives the header to its full current and the OTA sat
 | vdd_dom capacitance | 1 nF at most, so that the header settles within the hold-off when en rises onto a present fault |
 | domain current through the bypass, en low | 2 mA at most, with at most 30 mV of drop at every corner |
 | domain current in test, en high | up to 100 uA measured, and a hard short is flagged |
-| supply slew during a measurement | at most 10 mV/us for a sustained ramp, so that 1 nF of domain decoupling draws at most 10 uA through the header, inside the onset's margin over a 4 uA domain; a 50 mV rise flagged no window at up to 20 mV/us and one at 50 mV/us (make supply-slew at ss_hot at commit 73ebe09, extracted monitor) |
+| supply slew during a measurement | at most 10 mV/us for a sustained ramp, so that 1 nF of domain decoupling draws at most 10 uA through the header, inside the onset's margin over a 4 uA domain; a 50 mV rise at 20 mV/us can flag a window, depending on the window's phase |
+| en at power-up | en rises once vdd and vdd_dom have settled, because with en high while the supply ramps the domain's decoupling charges through the header and the first windows can be flagged on a quiet domain |
 | threshold | 4 |
 
 ### Schematic conventions
@@ -123,7 +124,7 @@ The figures below come from the full `signoff run` of .ci/run on a clean clone a
 | Gray count bits from their ring flops to the first gray flops within one ring period, slow corner | at least 0 | 2.016 | ns | tt | routed counter | met |
 | Copy clamp loop phase margin, worst of trim codes 0 and 15 and copies of 20, 40 and 80 uA | at least 45 | 55.73 | deg | ff_cold | extracted monitor | met |
 | Worst setup slack at the fast corner with a 5% derate, ring_clk at the hard-short burst | at least 0 | 1.358 | ns | tt | routed counter | met |
-| Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.03 | nA | ff_hot | extracted monitor | met |
+| vdda current with en low, worst of trim codes 0 and 15, without the leakage that vdd feeds in power-down (bypass gate driver, header, sense and bypass gates) | at most 100 | 51.03 | nA | ff_hot | extracted monitor | met |
 | Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted block | met |
 | Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.68 | MHz | ff_hot | extracted block | met |
 | Reference currents within 5% of final after the end of a 1 us supply ramp, drawn reference alone with its loads | at most 2 | 1.086 | us | ss_cold | extracted block | met |
@@ -140,7 +141,7 @@ The onset rows take 40 samples at every corner. The corner means are 20.02 (tt),
 | ff_cold | ff | 1.32 V | -40 C | bcs |
 | ff_hot | ff | 1.32 V | 85 C | bcs |
 
-At tt the freq bench reads 32.0 MHz at 50 uA and 85.3 MHz at 100 uA along its ramp, and 172.8 MHz at the clamp, while the model bench's steady runs read 37.8 MHz at 50 uA and 171.3 MHz at the clamp; the domain bench counts 55 with its stuck-on NMOS (CI). The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
+At tt the freq bench reads 32.0 MHz at 50 uA and 85.3 MHz at 100 uA along its ramp, and 172.8 MHz at the clamp, while the model bench reads 37.8 MHz at 50 uA in a steady run and 171.3 MHz at the clamp 0.9 to 1.2 us after its step to 300 uA; the domain bench counts 55 with its stuck-on NMOS (CI). The first window after the monitor bench's 4 to 50 uA step counts only 10, because the header current still settles behind the domain's 1 nF then.
 
 ## Verification
 
@@ -159,7 +160,7 @@ The project's sign-off is `signoff`, a tool that the project needs and does not 
 | make mc-split | the onset sigma at ss_cold with mismatch on hfs_bias, hfs_sense or hfs_ring alone |
 | make onset-rate | the onset at tt, ss_cold and ff_hot at 0.2 and 0.05 uA/us |
 | make onset-trim | the onset at the five corners at trim codes 0, 4, 8, 12 and 15 |
-| make supply-slew | windows flagged on a quiet domain while vdd and vdda rise by 50 mV, at ss_hot, at several slews |
+| make supply-slew | windows flagged on a quiet domain while vdd and vdda rise by 50 mV, at ss_hot, at several slews and one phase of the window |
 | make latency-phase | the flag latency with the current step at eight phases of the window, at the five corners |
 | make crossings | ring, freq, loop, startup and monitor at ss with 1.32 V, ff with 1.08 V and the passives at the opposite corner |
 | make headroom | every OTA and copy-chain device's margin inside saturation, at the five corners |

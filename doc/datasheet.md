@@ -25,7 +25,8 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | Item | Value |
 |---|---|
 | supply (vdd, vdda) | 1.08 to 1.32 V |
-| supply slew during a measurement | at most 20 mV/us with 1 nF on vdd_dom (make supply-slew at commit 73ebe09, ss_hot, extracted monitor; 50 mV/us flagged a quiet window) |
+| supply slew during a measurement | at most 10 mV/us with 1 nF on vdd_dom; a 50 mV rise at 20 mV/us can flag a window, depending on the window's phase (make supply-slew at commit 73ebe09, ss_hot, extracted monitor, at one phase of the window: 50 mV/us flagged a quiet window) |
+| en at power-up | en rises once vdd and vdd_dom have settled |
 | temperature | -40 to 85 C |
 | vdd_dom capacitance | 1 nF at most |
 | domain current through the bypass, en low | 2 mA at most |
@@ -34,7 +35,7 @@ hardfaultsense is an on-die quiescent-current monitor for one gated power domain
 | hold-off after rst_n or en rises | 32 reference cycles |
 | window | 16 cycles gated, 3 cycles gap, 1.9 us |
 
-A rising supply charges the domain's decoupling through the header, and the monitor reads that charging current as domain current. The slew limit keeps it under the onset's margin over the 4 uA of a quiet domain.
+A rising supply charges the domain's decoupling through the header, and the monitor reads that charging current as domain current. The slew limit keeps it, 10 uA from 1 nF at 10 mV/us, under the onset's margin over the 4 uA of a quiet domain. For the same reason en rises only once vdd and vdd_dom have settled: with en high while the supply ramps, the domain's decoupling charges through the header and the first windows can be flagged on a quiet domain.
 
 ## Results
 
@@ -83,7 +84,7 @@ The view says which netlist made it. The extracted monitor is all five analog bl
 | Gray count bits from their ring flops to the first gray flops within one ring period, slow corner | at least 0 | 2.016 | ns | tt | routed counter | met |
 | Copy clamp loop phase margin, worst of trim codes 0 and 15 and copies of 20, 40 and 80 uA | at least 45 | 55.73 | deg | ff_cold | extracted monitor | met |
 | Worst setup slack at the fast corner with a 5% derate, ring_clk at the hard-short burst | at least 0 | 1.358 | ns | tt | routed counter | met |
-| Analog supply current with en low, worst of trim codes 0 and 15 | at most 100 | 51.03 | nA | ff_hot | extracted monitor | met |
+| vdda current with en low, worst of trim codes 0 and 15, without the leakage that vdd feeds in power-down (bypass gate driver, header, sense and bypass gates) | at most 100 | 51.03 | nA | ff_hot | extracted monitor | met |
 | Header drop with 100 uA through it, drawn sense stage alone | at most 150 | 122 | mV | ss_hot | extracted block | met |
 | Ring frequency with a copy of 5 uA (50 uA sensed), drawn ring alone, after a start from rest below the onset | at least 10 | 24.68 | MHz | ff_hot | extracted block | met |
 | Reference currents within 5% of final after the end of a 1 us supply ramp, drawn reference alone with its loads | at most 2 | 1.086 | us | ss_cold | extracted block | met |
@@ -126,7 +127,7 @@ The onset rises with the trim code (make onset-trim at commit 73ebe09, nominal r
 
 ## Frequency and count
 
-The lines are the model (model/fit.json from the model bench of CI at commit 73ebe09) at each corner's own supply and temperature, which it is not fitted on. The points are the transistors in steady runs of the whole circuit at 25, 50 and 100 uA sensed, which the model bench makes at each corner of the signoff run. The table gives the model and the transistors at those currents and at the clamp, with 300 uA sensed.
+The lines are the model (model/fit.json from the model bench of CI at commit 73ebe09) at each corner's own supply and temperature, which it is not fitted on. The points are the transistors in steady runs of the whole circuit at 25, 50 and 100 uA sensed, which the model bench makes at each corner of the signoff run. The table gives the model and the transistors at those currents and at the clamp, with 300 uA sensed. The clamp column is read 0.9 to 1.2 us after the step to 300 uA, before the clamp loop has settled at the slow corners.
 
 | Corner | 25 uA (MHz) | 50 uA (MHz) | 100 uA (MHz) | Clamp (MHz) |
 |---|---|---|---|---|
